@@ -1,0 +1,192 @@
+# ==============================================================================
+# measure.py  Figures from Frowake bench waveforms
+# ==============================================================================
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(columns, name):
+    for key, values in columns.items():
+        if key.lower() in (name.lower(), f"v({name.lower()})", f"i({name.lower()})"):
+            return values
+    raise MeasureError(f"no column {name}; have {', '.join(columns)}")
+
+
+# ------------------------------------------------------------------------------
+# Edges and levels
+# ------------------------------------------------------------------------------
+
+def rising_edges(time, values, level):
+    """Times where values cross level upward, linearly interpolated."""
+    edges = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after:
+            fraction = (level - before) / (after - before)
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return edges
+
+
+def falling_edges(time, values, level):
+    return rising_edges(time, [-value for value in values], -level)
+
+
+def value_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:g} outside the record {time[0]:g} to {time[-1]:g}")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    fraction = 0.0 if span == 0 else (when - time[low]) / span
+    return values[low] + fraction * (values[high] - values[low])
+
+
+# ------------------------------------------------------------------------------
+# Bit recovery
+# ------------------------------------------------------------------------------
+
+def strobed_bits(time, strobe, bit, vdd):
+    """(time, bit) for every rx_strobe pulse, with rx_bit read at the pulse's middle."""
+    level = vdd / 2
+    rises = rising_edges(time, strobe, level)
+    falls = falling_edges(time, strobe, level)
+    result = []
+    for rise in rises:
+        fall = next((edge for edge in falls if edge > rise), None)
+        if fall is None:
+            raise MeasureError(f"strobe rising at {rise:g} s never falls")
+        middle = (rise + fall) / 2
+        result.append((rise, 1 if value_at(time, bit, middle) > level else 0))
+    return result
+
+
+def bit_errors(strobes, pattern, first_start, bit_period, lead):
+    """Errors over the pattern: a slot with no strobe, each extra strobe, each wrong bit.
+
+    Slot k holds strobes from first_start + k bit_period + lead to one bit period later,
+    so a silent receiver scores len(pattern).
+    """
+    if not pattern or any(symbol not in "01" for symbol in pattern):
+        raise MeasureError(f"pattern {pattern!r} is not a string of 0 and 1")
+    if bit_period <= 0:
+        raise MeasureError("bit period must be positive")
+    errors = 0
+    received = 0
+    decoded = []
+    for slot, symbol in enumerate(pattern):
+        start = first_start + slot * bit_period + lead
+        inside = [value for when, value in strobes if start <= when < start + bit_period]
+        received += len(inside)
+        if not inside:
+            errors += 1
+            decoded.append("-")
+            continue
+        errors += len(inside) - 1
+        errors += sum(1 for value in inside if value != int(symbol))
+        decoded.append("".join(str(value) for value in inside))
+    return errors, received, decoded
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def final_value(time, values, window):
+    """Mean over the last window seconds."""
+    start = time[-1] - window
+    if start <= time[0]:
+        raise MeasureError("final window is longer than the record")
+    total = 0.0
+    for index in range(1, len(time)):
+        if time[index] <= start:
+            continue
+        left = max(time[index - 1], start)
+        right = time[index]
+        middle = (value_at(time, values, left) + values[index]) / 2
+        total += middle * (right - left)
+    return total / window
+
+
+def settle_time(time, values, final, tolerance):
+    """Last time the trace lies outside tolerance (a fraction) of final."""
+    if final == 0:
+        raise MeasureError("final value is zero, so no relative band exists")
+    band = abs(final) * tolerance
+    last = None
+    for when, value in zip(time, values):
+        if abs(value - final) > band:
+            last = when
+    return time[0] if last is None else last
+
+
+def check_expected(name, final, expected, tolerance):
+    """None when final lies within tolerance of expected, else the reason."""
+    if expected == 0:
+        raise MeasureError(f"{name}: expected value is zero")
+    error = (final - expected) / expected
+    if abs(error) <= tolerance:
+        return None
+    return f"{name} ends at {final:.4g}, {100 * error:+.0f}% from its expected {expected:.4g}"
+
+
+# ------------------------------------------------------------------------------
+# Trim code
+# ------------------------------------------------------------------------------
+
+def trim_code(levels, vdd):
+    """Code from trim5 to trim0 voltages, most significant first."""
+    if len(levels) != 6:
+        raise MeasureError(f"{len(levels)} trim bits, expected 6")
+    code = 0
+    for level in levels:
+        if abs(level - vdd / 2) < 0.1 * vdd:
+            raise MeasureError(f"trim bit at {level:.3g} V is not a logic level")
+        code = 2 * code + (1 if level > vdd / 2 else 0)
+    return code
+
+
+def rail_reason(code):
+    if code in (0, 63):
+        return f"search ended on the rail code {code:06b}"
+    return None

@@ -1,0 +1,236 @@
+# ==============================================================================
+# test_measure.py  Known-answer tests of the bench measurements
+# ==============================================================================
+
+import math
+import os
+
+import pytest
+
+from frowake import measure, post
+
+VDD = 1.2
+BIT = 4e-6
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def strobe_trace(strobes, stop, width=0.5e-6, edge=2e-9):
+    """Piecewise-linear rx_strobe and rx_bit traces for (time, bit) pairs."""
+    time, strobe, bit = [0.0], [0.0], [0.0]
+    for when, value in strobes:
+        level = VDD * value
+        for point, s_level in ((when - edge, 0.0), (when, VDD), (when + width, VDD), (when + width + edge, 0.0)):
+            time.append(point)
+            strobe.append(s_level)
+            bit.append(level)
+    time.append(stop)
+    strobe.append(0.0)
+    bit.append(0.0)
+    return time, strobe, bit
+
+
+def ideal_strobes(pattern, start, delay):
+    return [(start + k * BIT + delay, int(symbol)) for k, symbol in enumerate(pattern)]
+
+
+def write_wrdata(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Bit errors
+# ------------------------------------------------------------------------------
+
+PATTERN = "10110010"
+START = 96e-6
+LEAD = 2e-6
+
+
+def decode(strobes):
+    time, strobe, bit = strobe_trace(strobes, START + 12 * BIT)
+    found = measure.strobed_bits(time, strobe, bit, VDD)
+    return measure.bit_errors(found, PATTERN, START, BIT, LEAD)
+
+
+def test_clean_stream_has_no_errors():
+    errors, received, _ = decode(ideal_strobes(PATTERN, START, 3.5e-6))
+    assert (errors, received) == (0, 8)
+
+
+def test_silent_receiver_scores_every_bit():
+    errors, received, _ = decode([])
+    assert (errors, received) == (8, 0)
+
+
+def test_inverted_bits_all_wrong():
+    flipped = "".join("1" if symbol == "0" else "0" for symbol in PATTERN)
+    errors, _, _ = decode(ideal_strobes(flipped, START, 3.5e-6))
+    assert errors == 8
+
+
+def test_strobes_at_twice_the_rate_count_extras():
+    doubled = [(START + k * BIT / 2 + 2.5e-6, int(PATTERN[k // 2])) for k in range(16)]
+    errors, received, _ = decode(doubled)
+    assert received == 16
+    assert errors == 8
+
+
+def test_stream_one_bit_late_is_wrong():
+    late = ideal_strobes(PATTERN, START + BIT, 3.5e-6)
+    errors, received, decoded = decode(late)
+    assert received == 7
+    assert decoded[0] == "-"
+    assert errors == 6
+
+
+def test_missing_and_wrong_bit_both_count():
+    strobes = ideal_strobes(PATTERN, START, 3.5e-6)
+    del strobes[2]
+    strobes[4] = (strobes[4][0], 1 - strobes[4][1])
+    errors, received, decoded = decode(strobes)
+    assert (errors, received) == (2, 7)
+    assert decoded[2] == "-"
+
+
+def test_bit_read_in_middle_of_strobe():
+    time = [0, 1e-6, 1.001e-6, 1.5e-6, 1.501e-6, 2e-6]
+    strobe = [0, 0, VDD, VDD, 0, 0]
+    bit = [0, 0, 0, VDD, VDD, VDD]
+    # the bit changes after the strobe's middle, so it still reads 0
+    assert measure.strobed_bits(time, strobe, bit, VDD)[0][1] == 0
+
+
+def test_bad_pattern_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.bit_errors([], "10x", START, BIT, LEAD)
+
+
+def test_strobe_that_never_falls_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.strobed_bits([0, 1e-6, 2e-6], [0, VDD, VDD], [0, 0, 0], VDD)
+
+
+# ------------------------------------------------------------------------------
+# Settling and expected values
+# ------------------------------------------------------------------------------
+
+def exponential(final, start, tau, stop, points=4000):
+    time = [stop * k / points for k in range(points + 1)]
+    return time, [final + (start - final) * math.exp(-t / tau) for t in time]
+
+
+def test_settle_time_of_exponential_rise():
+    tau = 2e-6
+    time, trace = exponential(4.0, 0.0, tau, 40e-6)
+    settle = measure.settle_time(time, trace, 4.0, 0.01)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settle_time_of_exponential_fall():
+    tau = 3e-6
+    time, trace = exponential(1.0, 2.0, tau, 60e-6)
+    settle = measure.settle_time(time, trace, 1.0, 0.01)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_final_value_of_ramp():
+    time = [k * 1e-6 for k in range(11)]
+    trace = [float(k) for k in range(11)]
+    assert measure.final_value(time, trace, 2e-6) == pytest.approx(9.0)
+
+
+def test_flat_zero_trace_fails_expected_check():
+    assert measure.check_expected("ib_bb", 0.0, 4.0, 0.30) is not None
+
+
+def test_trace_at_tenth_fails_expected_check():
+    assert measure.check_expected("ib_bb", 0.4, 4.0, 0.30) is not None
+
+
+def test_trace_on_value_passes_expected_check():
+    assert measure.check_expected("ib_bb", 4.4, 4.0, 0.30) is None
+    assert measure.check_expected("ib_bb", 3.6, 4.0, 0.30) is None
+
+
+def test_zero_final_has_no_band():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0, 1], [0, 0], 0.0, 0.01)
+
+
+# ------------------------------------------------------------------------------
+# Trim code
+# ------------------------------------------------------------------------------
+
+def test_trim_code_order():
+    levels = [VDD, 0, 0, 0, 0, 0]
+    assert measure.trim_code(levels, VDD) == 32
+    assert measure.trim_code(list(reversed(levels)), VDD) == 1
+
+
+def test_rail_codes_fail():
+    assert measure.rail_reason(0) is not None
+    assert measure.rail_reason(63) is not None
+    assert measure.rail_reason(31) is None
+
+
+def test_trim_bit_at_mid_supply_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_code([0.6, 0, 0, 0, 0, 0], VDD)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "rx.txt"
+    path.write_text("time v(rx_strobe)\n0 0\n1e-9 abc\n2e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "rx.txt"
+    path.write_text("time a b\n0 0 0\n1e-9 0\n2e-9 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_receiver_command_end_to_end(tmp_path, monkeypatch, capsys):
+    time, strobe, bit = strobe_trace(ideal_strobes("1010" + PATTERN, START - 4 * BIT, 3.5e-6), START + 12 * BIT)
+    write_wrdata(tmp_path / "rx.txt", ["time", "v(rx_strobe)", "v(rx_bit)"], [time, strobe, bit])
+    timing = tmp_path / "timing.inc"
+    timing.write_text(f".param t_pattern={START * 1e6}u t_bit=4u\n.param t_lead=2u\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["rx", "--pattern", PATTERN, "--timing", str(timing), "--waves", "rx.txt"]) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+    assert "bits_received = 8" in out
+
+
+def test_receiver_command_without_waves_fails(tmp_path, monkeypatch):
+    timing = tmp_path / "timing.inc"
+    timing.write_text(".param t_pattern=96u t_bit=4u t_lead=2u\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["rx", "--pattern", PATTERN, "--timing", str(timing)]) == 1
+
+
+def test_spice_numbers():
+    assert post.spice_number("96u") == pytest.approx(96e-6)
+    assert post.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert post.spice_number("2e-6") == pytest.approx(2e-6)
+    with pytest.raises(measure.MeasureError):
+        post.spice_number("u96")
