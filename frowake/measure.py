@@ -129,6 +129,84 @@ def bit_errors(strobes, pattern, first_start, bit_period, lead):
 
 
 # ------------------------------------------------------------------------------
+# Averages and shifts
+# ------------------------------------------------------------------------------
+
+def average(time, values, start, stop):
+    """Time average from start to stop, trapezoidal over the samples."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record")
+    points = [(start, value_at(time, values, start))]
+    points += [(when, value) for when, value in zip(time, values) if start < when < stop]
+    points.append((stop, value_at(time, values, stop)))
+    total = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return total / (stop - start)
+
+
+def shift_pct(time, values, quiet, disturbed):
+    """Percent change of the average over the disturbed window against the quiet one."""
+    reference = average(time, values, *quiet)
+    if reference == 0:
+        raise MeasureError("quiet average is zero, so no relative shift exists")
+    return 100 * (average(time, values, *disturbed) / reference - 1)
+
+
+def worst(figures):
+    """(name, value) of the figure with the largest magnitude."""
+    if not figures:
+        raise MeasureError("no figures to choose from")
+    name = max(figures, key=lambda key: abs(figures[key]))
+    return name, figures[name]
+
+
+def sensitivity(supply, current):
+    """Largest |(V/I) dI/dV| over a supply sweep, by central differences."""
+    if len(supply) < 3 or len(supply) != len(current):
+        raise MeasureError("a sweep needs three or more points of supply and current")
+    largest = 0.0
+    for index in range(1, len(supply) - 1):
+        span = supply[index + 1] - supply[index - 1]
+        if span <= 0 or current[index] <= 0:
+            raise MeasureError(f"sweep point {index}: supply not increasing or current not positive")
+        slope = (current[index + 1] - current[index - 1]) / span
+        largest = max(largest, abs(supply[index] / current[index] * slope))
+    return largest
+
+
+# ------------------------------------------------------------------------------
+# Comparator decisions
+# ------------------------------------------------------------------------------
+
+def decisions(time, clock, output, vdd, delay):
+    """(edge time, bit) for each rising clock edge, with the output read delay later."""
+    result = []
+    for edge in rising_edges(time, clock, vdd / 2):
+        if edge + delay > time[-1]:
+            break
+        level = value_at(time, output, edge + delay)
+        if abs(level - vdd / 2) < 0.1 * vdd:
+            raise MeasureError(f"comparator output at {level:.3g} V after the edge at {edge:g} s")
+        result.append((edge, 1 if level > vdd / 2 else 0))
+    return result
+
+
+def flip_point(choices, time, ramp, start, stop):
+    """Ramp value where decisions in a rising ramp window turn from 0 to 1.
+
+    The value is the mean of the ramp at the last 0 and the first 1 after it.
+    """
+    inside = [(edge, bit) for edge, bit in choices if start <= edge <= stop]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two decisions from {start:g} to {stop:g} s")
+    if inside[0][1] == 1:
+        raise MeasureError(f"comparator already reads 1 at the window start {start:g} s")
+    for (edge0, bit0), (edge1, bit1) in zip(inside, inside[1:]):
+        if bit0 == 0 and bit1 == 1:
+            return (value_at(time, ramp, edge0) + value_at(time, ramp, edge1)) / 2
+    raise MeasureError(f"comparator never turns to 1 from {start:g} to {stop:g} s")
+
+
+# ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
 

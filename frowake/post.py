@@ -10,6 +10,7 @@ import sys
 from frowake import measure
 
 FAILED_US = 999.0
+FAILED_MV = 999.0
 
 # Bias outputs at each corner, from the startup bench's own runs (schematic)
 EXPECTED_BIAS_UA = {
@@ -34,7 +35,7 @@ def spice_number(text):
 
 
 def read_params(path):
-    """Plain .param name=value lines of a timing include."""
+    """Text of each .param name=value in a deck; the last one of a name wins."""
     params = {}
     try:
         with open(path) as handle:
@@ -43,7 +44,7 @@ def read_params(path):
                 if not line.lower().startswith(".param"):
                     continue
                 for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
-                    params[name.lower()] = spice_number(value)
+                    params[name.lower()] = value
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from error
     return params
@@ -51,8 +52,8 @@ def read_params(path):
 
 def need(params, name):
     if name not in params:
-        raise measure.MeasureError(f"timing file has no .param {name}")
-    return params[name]
+        raise measure.MeasureError(f"deck has no .param {name}")
+    return spice_number(params[name])
 
 
 def run_folder():
@@ -73,8 +74,12 @@ def supply():
 # Receiver benches
 # ------------------------------------------------------------------------------
 
+def deck_params():
+    return read_params(os.path.join(run_folder(), "run.sp"))
+
+
 def receiver(args):
-    params = read_params(args.timing)
+    params = deck_params()
     columns = measure.read_wrdata(os.path.join(run_folder(), args.waves))
     time = columns[next(iter(columns))]
     strobes = measure.strobed_bits(time, measure.column(columns, "rx_strobe"),
@@ -101,7 +106,7 @@ def startup(args):
     reasons = []
     settle = 0.0
     for name, expected in EXPECTED_BIAS_UA[corner].items():
-        trace = [1e6 * value for value in measure.column(columns, name)]
+        trace = [1e6 * value for value in measure.column(columns, "v" + name)]
         final = measure.final_value(time, trace, args.window)
         reason = measure.check_expected(name, final, expected, 0.30)
         if reason:
@@ -131,6 +136,79 @@ def startup(args):
 
 
 # ------------------------------------------------------------------------------
+# Offset bench
+# ------------------------------------------------------------------------------
+
+DECISION_DELAY = 250e-9
+
+
+def offset(args):
+    params = deck_params()
+    columns = measure.read_wrdata(os.path.join(run_folder(), args.waves))
+    time = columns[next(iter(columns))]
+    vdd = supply()
+    ramp = measure.column(columns, "ramp")
+    choices = measure.decisions(time, measure.column(columns, "core_clk"),
+                                measure.column(columns, "core_cmp"), vdd, DECISION_DELAY)
+
+    windows = {
+        "offset_pre_mv":  (need(params, "t_coarse"), need(params, "t_coarse") + 16e-6),
+        "offset_post_mv": (need(params, "t_fine"), need(params, "t_fine") + 14e-6),
+        "threshold_flip": (need(params, "t_step"), need(params, "t_step") + 17.5e-6),
+    }
+    flips = {}
+    for name, (start, stop) in windows.items():
+        try:
+            flips[name] = 1e3 * measure.flip_point(choices, time, ramp, start, stop)
+        except measure.MeasureError as error:
+            print(f"{name} fails because {error}")
+
+    levels = [measure.column(columns, f"trim{bit}")[-1] for bit in range(5, -1, -1)]
+    print(f"trim_code = {measure.trim_code(levels, vdd)}")
+    print(f"offset_pre_mv = {flips.get('offset_pre_mv', FAILED_MV):.4f}")
+    post = flips.get("offset_post_mv")
+    print(f"offset_post_mv = {FAILED_MV if post is None else abs(post):.4f}")
+    if post is not None and "threshold_flip" in flips:
+        print(f"threshold_mv = {flips['threshold_flip'] - post:.4f}")
+    else:
+        print(f"threshold_mv = {FAILED_MV}")
+
+
+# ------------------------------------------------------------------------------
+# Bias benches
+# ------------------------------------------------------------------------------
+
+OUTPUTS = ("ib_det", "ib_vb", "ib_bb")
+
+
+def ripple(args):
+    params = deck_params()
+    columns = measure.read_wrdata(os.path.join(run_folder(), args.waves))
+    time = columns[next(iter(columns))]
+    quiet = (need(params, "t_quiet0"), need(params, "t_quiet1"))
+    disturbed = (need(params, "t_average0"), need(params, "t_average1"))
+
+    shifts = {name: measure.shift_pct(time, measure.column(columns, "v" + name), quiet, disturbed)
+              for name in OUTPUTS}
+    for name, value in shifts.items():
+        print(f"{name}_shift_pct = {value:.4f}")
+    name, value = measure.worst(shifts)
+    print(f"out_shift_pct = {value:.4f}")
+    print(f"in_shift_pct = {measure.shift_pct(time, measure.column(columns, 'vib_dac'), quiet, disturbed):.4f}")
+    core = measure.column(columns, "xbias.emitter")
+    print(f"core_shift_pct = {measure.shift_pct(time, core, quiet, disturbed):.4f}")
+
+
+def supply_sweep(args):
+    columns = measure.read_wrdata(os.path.join(run_folder(), args.waves))
+    vdd = measure.column(columns, "vdd")
+    figures = {name: measure.sensitivity(vdd, measure.column(columns, "v" + name)) for name in OUTPUTS}
+    for name, value in figures.items():
+        print(f"{name}_s = {value:.4f}")
+    print(f"s_max = {measure.worst(figures)[1]:.4f}")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -139,13 +217,21 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     rx = commands.add_parser("rx")
     rx.add_argument("--pattern", required=True)
-    rx.add_argument("--timing", required=True)
     rx.add_argument("--waves", default="rx.txt")
     rx.set_defaults(run=receiver)
     start = commands.add_parser("startup")
     start.add_argument("--waves", default="startup.txt")
     start.add_argument("--window", type=float, default=5e-6)
     start.set_defaults(run=startup)
+    trims = commands.add_parser("offset")
+    trims.add_argument("--waves", default="offset.txt")
+    trims.set_defaults(run=offset)
+    psr = commands.add_parser("psr")
+    psr.add_argument("--waves", default="psr.txt")
+    psr.set_defaults(run=ripple)
+    sens = commands.add_parser("sens")
+    sens.add_argument("--waves", default="sens.txt")
+    sens.set_defaults(run=supply_sweep)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -210,22 +210,21 @@ def test_short_row_fails(tmp_path):
 def test_receiver_command_end_to_end(tmp_path, monkeypatch, capsys):
     time, strobe, bit = strobe_trace(ideal_strobes("1010" + PATTERN, START - 4 * BIT, 3.5e-6), START + 12 * BIT)
     write_wrdata(tmp_path / "rx.txt", ["time", "v(rx_strobe)", "v(rx_bit)"], [time, strobe, bit])
-    timing = tmp_path / "timing.inc"
-    timing.write_text(f".param t_pattern={START * 1e6}u t_bit=4u\n.param t_lead=2u\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"* rx\n.param t_pattern = {START * 1e6}u\n.param t_bit = 4u t_lead=2u\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["rx", "--pattern", PATTERN, "--timing", str(timing), "--waves", "rx.txt"]) == 0
+    assert post.main(["rx", "--pattern", PATTERN, "--waves", "rx.txt"]) == 0
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out
     assert "bits_received = 8" in out
 
 
 def test_receiver_command_without_waves_fails(tmp_path, monkeypatch):
-    timing = tmp_path / "timing.inc"
-    timing.write_text(".param t_pattern=96u t_bit=4u t_lead=2u\n")
+    (tmp_path / "run.sp").write_text(".param t_pattern=96u t_bit=4u t_lead=2u\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["rx", "--pattern", PATTERN, "--timing", str(timing)]) == 1
+    assert post.main(["rx", "--pattern", PATTERN]) == 1
 
 
 def test_spice_numbers():
@@ -234,3 +233,118 @@ def test_spice_numbers():
     assert post.spice_number("2e-6") == pytest.approx(2e-6)
     with pytest.raises(measure.MeasureError):
         post.spice_number("u96")
+
+
+# ------------------------------------------------------------------------------
+# Averages, shifts and worst figures
+# ------------------------------------------------------------------------------
+
+def sine_record(offset, amplitude, frequency, stop, points=4001):
+    time = [stop * index / (points - 1) for index in range(points)]
+    return time, [offset + amplitude * math.sin(2 * math.pi * frequency * when) for when in time]
+
+
+def test_average_of_sine_over_whole_periods_is_its_offset():
+    time, values = sine_record(2.0, 1.0, 1e6, 4e-6)
+    assert measure.average(time, values, 1e-6, 3e-6) == pytest.approx(2.0, abs=1e-4)
+
+
+def test_average_of_ramp_is_its_middle():
+    time = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 1.0, 2.0, 4.0]
+    assert measure.average(time, values, 0.5, 3.5) == pytest.approx(2.0)
+
+
+def test_average_window_outside_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+
+def test_shift_sign_and_size():
+    time = [index * 1e-7 for index in range(61)]
+    values = [1.0e-6 if when < 3e-6 else 1.02e-6 for when in time]
+    assert measure.shift_pct(time, values, (1e-6, 2e-6), (4e-6, 6e-6)) == pytest.approx(2.0)
+    lower = [1.0e-6 if when < 3e-6 else 0.98e-6 for when in time]
+    assert measure.shift_pct(time, lower, (1e-6, 2e-6), (4e-6, 6e-6)) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("figures", [{"a": 0.5, "b": -1.5}, {"b": -1.5, "a": 0.5}])
+def test_worst_takes_largest_magnitude_in_either_order(figures):
+    assert measure.worst(figures) == ("b", -1.5)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst({})
+
+
+# ------------------------------------------------------------------------------
+# Supply sensitivity
+# ------------------------------------------------------------------------------
+
+def test_sensitivity_of_power_law_is_its_exponent():
+    supply = [1.08 + 0.01 * index for index in range(25)]
+    current = [1e-6 * (volts / 1.2) ** 0.2 for volts in supply]
+    assert measure.sensitivity(supply, current) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_sensitivity_takes_the_worst_point():
+    supply = [1.0, 1.1, 1.2, 1.3, 1.4]
+    current = [1.0, 1.0, 1.0, 1.5, 1.5]
+    assert measure.sensitivity(supply, current) == pytest.approx(1.2 / 1.0 * 2.5)
+
+
+def test_sensitivity_of_dead_output_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sensitivity([1.1, 1.2, 1.3], [0.0, 0.0, 0.0])
+
+
+# ------------------------------------------------------------------------------
+# Comparator decisions and flip points
+# ------------------------------------------------------------------------------
+
+def decision_record(flip_at):
+    """Clock of 500 ns from 0, a ramp of 1 mV per us, and an output that is 1 above flip_at."""
+    time, clock, output, ramp = [], [], [], []
+    step = 10e-9
+    for index in range(2001):
+        when = index * step
+        time.append(when)
+        clock.append(1.2 if (when % 500e-9) >= 250e-9 else 0.0)
+        ramp.append(-5e-3 + 1e3 * when)
+        last_edge = when - ((when - 250e-9) % 500e-9) if when >= 250e-9 else None
+        output.append(1.2 if last_edge is not None and -5e-3 + 1e3 * last_edge > flip_at else 0.0)
+    return time, clock, output, ramp
+
+
+def test_flip_point_finds_the_offset():
+    time, clock, output, ramp = decision_record(1.3e-3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    value = measure.flip_point(choices, time, ramp, 0.0, 19e-6)
+    assert value == pytest.approx(1.3e-3, abs=0.3e-3)
+
+
+def test_flip_point_of_negative_offset_keeps_its_sign():
+    time, clock, output, ramp = decision_record(-2.1e-3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    assert measure.flip_point(choices, time, ramp, 0.0, 19e-6) == pytest.approx(-2.1e-3, abs=0.3e-3)
+
+
+def test_flip_outside_window_fails():
+    time, clock, output, ramp = decision_record(20e-3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(choices, time, ramp, 0.0, 19e-6)
+
+
+def test_stuck_high_comparator_fails():
+    time, clock, _, ramp = decision_record(0.0)
+    choices = measure.decisions(time, clock, [1.2] * len(time), 1.2, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(choices, time, ramp, 0.0, 19e-6)
+
+
+def test_undecided_comparator_output_fails():
+    time, clock, _, _ = decision_record(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions(time, clock, [0.6] * len(time), 1.2, 100e-9)

@@ -1,0 +1,43 @@
+# ==============================================================================
+# Makefile  Frowake build targets
+# ==============================================================================
+
+IVERILOG ?= iverilog
+BUILD    := build
+
+RTL      := rtl/frowake_cosim.sv rtl/frowake_ctrl.sv
+
+.PHONY: all logic clean
+
+all: $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+# Only the wrapper may be a root module, because ivlng attaches d_cosim to the
+# first root it finds.
+$(BUILD)/frowake_cosim.vvp: $(RTL) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s frowake_cosim -o $@ $(RTL)
+
+# The benches name the image without its extension
+$(BUILD)/frowake_cosim: $(BUILD)/frowake_cosim.vvp
+	ln -sf frowake_cosim.vvp $@
+
+# For hand runs, because ngspice expands $ROOT in .include but not in sim_args.
+# ngspice lowercases the model card, so the image path must have no capitals
+$(BUILD)/frowake_cosim.inc: $(BUILD)/frowake_cosim.vvp
+	@if echo '$(CURDIR)' | grep -q '[A-Z]'; then \
+	  echo "ngspice would lowercase $(CURDIR)"; exit 1; fi
+	printf '%s\n' '* d_cosim model of frowake_ctrl' \
+	  '.model frowake_ctrl d_cosim simulation="ivlng"' \
+	  '+ sim_args=["$(CURDIR)/$<"] delay=10p' > $@
+
+logic:
+	python3 -m pytest -q tests/test_logic.py
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -f $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc

@@ -1,0 +1,94 @@
+* offset  Offset of baseband and comparator before and after calibration
+
+* ------------------------------------------------------------------------------
+* Timing and input ramps
+* ------------------------------------------------------------------------------
+* det - ref is ramped three times: coarse while the logic is held in reset,
+* fine after cal_done, and again with thr high for the slicing threshold.
+* frowake.post reads the window lines below.
+
+.param t_coarse  = 20u
+.param t_cal     = 38u
+.param t_fine    = 106u
+.param t_thr     = 121u
+.param t_step    = 124u
+.param t_stop    = 142u
+.param vcm       = 0.2
+.param rdet      = 200k
+.param cdet      = 0.75p
+
+vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse+16u} 6m {t_cal-1u} 0
++                {t_fine} -0.7m {t_fine+14u} 0.7m
++                {t_step} 0.5m {t_step+17.5u} 4.0m)
+
+* ------------------------------------------------------------------------------
+* Host and detector outputs
+* ------------------------------------------------------------------------------
+
+xsupply vdd   0 fw_host_supply
+xref    iref  0 fw_host_reference
+xclock  clk   0 fw_host_clock t_start=10u
+xreset  rst_n 0 fw_host_level t_on={t_cal}
+xthr    thr   0 fw_host_level t_on={t_thr}
+
+bdet    det_src 0 V = {vcm} + v(ramp)/2
+bref    ref_src 0 V = {vcm} - v(ramp)/2
+rdet    det_src det {rdet}
+cdet    det     0   {cdet}
+rref    ref_src ref {rdet}
+cref    ref     0   {cdet}
+
+* ------------------------------------------------------------------------------
+* Bias, baseband, comparator and buffers
+* ------------------------------------------------------------------------------
+
+xbias vdd 0 iref ib_det ib_vb ib_bb ib_dac fw_bias
+vdet_load ib_det 0 0
+vvb_load  ib_vb  0 0
+
+xbb  vdd 0 det ref ib_bb ib_dac
++    trim5 trim4 trim3 trim2 trim1 trim0
++    trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
++    ctr_en ctr_en_b thr_en thr_en_b out_p out_n fw_bb
+
+xcmp vdd 0 out_p out_n core_clk cmp fw_cmp
+
+xio  vdd 0 clk rst_n thr cmp
++    trim5 trim4 trim3 trim2 trim1 trim0
++    trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
++    ctr_en ctr_en_b thr_en thr_en_b rf_en rf_en_b
++    rx_data rx_bit rx_strobe cal_done
++    core_clk core_rst_n core_thr core_cmp
++    core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
++    core_ctr_en core_thr_en core_rf_en core_cal_done
++    core_rx_data core_rx_bit core_rx_strobe fw_io
+
+* ------------------------------------------------------------------------------
+* Logic, co-simulated
+* ------------------------------------------------------------------------------
+
+xlogic core_clk core_rst_n core_thr core_cmp
++      core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
++      core_ctr_en core_thr_en core_rf_en core_cal_done
++      core_rx_data core_rx_bit core_rx_strobe fw_logic
+
+.model to_logic     adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model from_logic   dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+.model frowake_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/frowake_cosim"]
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.options method=gear reltol=1e-4
+.tran 10n {t_stop}
+
+.control
+save v(ramp) v(core_clk) v(core_cmp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+set wr_singlescale
+set wr_vecnames
+run
+rusage time totiter
+wrdata offset.txt v(ramp) v(core_clk) v(core_cmp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end

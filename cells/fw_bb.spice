@@ -1,0 +1,76 @@
+* ==============================================================================
+* fw_bb.spice  Resistively loaded PMOS pair with trim DAC
+* ==============================================================================
+
+.subckt fw_bb vdd vss det ref ib_bb ib_dac trim5 trim4 trim3 trim2 trim1 trim0
++ trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b ctr_en ctr_en_b thr_en thr_en_b
++ out_p out_n
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+XMinn  out_n det ib_bb vdd   sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u  pd=83u
+XMinp  out_p ref ib_bb vdd   sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u  pd=83u
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+XRp    out_p vss vss rppd w=0.5u l=285u
+XRn    out_n vss vss rppd w=0.5u l=285u
+XCp    out_p vss cap_cmim w=25.8u l=25.8u
+XCn    out_n vss cap_cmim w=25.8u l=25.8u
+
+* ------------------------------------------------------------------------------
+* DAC reference
+* ------------------------------------------------------------------------------
+* Every DAC device is built from 1 um fingers, because the narrow-width shift
+* of the threshold voltage would otherwise spoil the binary ratios.
+XMref  ib_dac ib_dac vdd vdd sg13_lv_pmos w=45u l=10u ng=45 as=8.7p  ad=8.7p  ps=63.4u pd=63.4u
+
+* ------------------------------------------------------------------------------
+* Binary current cells
+* ------------------------------------------------------------------------------
+XMc5   cell5 ib_dac vdd vdd sg13_lv_pmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u
+XMc4   cell4 ib_dac vdd vdd sg13_lv_pmos w=16u l=10u ng=16 as=3.34p ad=3.04p ps=24.7u pd=22.1u
+XMc3   cell3 ib_dac vdd vdd sg13_lv_pmos w=8u  l=10u ng=8  as=1.82p ad=1.52p ps=13.6u pd=11u
+XMc2   cell2 ib_dac vdd vdd sg13_lv_pmos w=4u  l=10u ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMc1   cell1 ib_dac vdd vdd sg13_lv_pmos w=2u  l=10u ng=2  as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMc0   cell0 ib_dac vdd vdd sg13_lv_pmos w=1u  l=10u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Centring and threshold cells
+* ------------------------------------------------------------------------------
+XMctr  cellc ib_dac vdd vdd sg13_lv_pmos w=1u  l=20u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; half unit
+XMthr  cellt ib_dac vdd vdd sg13_lv_pmos w=11u l=20u ng=11 as=2.24p ad=2.24p ps=16.5u pd=16.5u ; 5.5 units
+
+* ------------------------------------------------------------------------------
+* Steering switches
+* ------------------------------------------------------------------------------
+XMs5n  out_n trim5_b  cell5 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs5p  out_p trim5    cell5 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs4n  out_n trim4_b  cell4 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs4p  out_p trim4    cell4 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs3n  out_n trim3_b  cell3 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs3p  out_p trim3    cell3 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2n  out_n trim2_b  cell2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2p  out_p trim2    cell2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs1n  out_n trim1_b  cell1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs1p  out_p trim1    cell1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs0n  out_n trim0_b  cell0 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs0p  out_p trim0    cell0 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMscn  out_n ctr_en_b cellc vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMscp  out_p ctr_en   cellc vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMstn  out_n thr_en_b cellt vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMstp  out_p thr_en   cellt vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Wiring estimate
+* ------------------------------------------------------------------------------
+Cwtail ib_bb  vss 5f
+Cwoutp out_p  vss 5f
+Cwoutn out_n  vss 5f
+Cwdac  ib_dac vss 3f
+Cwdet  det    vss 2f
+Cwref  ref    vss 2f
+
+.ends fw_bb

@@ -1,0 +1,158 @@
+// ==============================================================================
+// frowake_ctrl.sv  Offset search and bit recovery
+// ==============================================================================
+
+`timescale 1ns/1ns
+
+module frowake_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  input  logic       thr,
+  output logic [5:0] trim,
+  output logic       ctr_en,
+  output logic       thr_en,
+  output logic       rf_en,
+  output logic       cal_done,
+  output logic       rx_data,
+  output logic       rx_bit,
+  output logic       rx_strobe
+);
+
+  // ----------------------------------------------------------------------------
+  // Reset synchroniser
+  // ----------------------------------------------------------------------------
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // ----------------------------------------------------------------------------
+  // Input sampling
+  // ----------------------------------------------------------------------------
+
+  logic [1:0] thr_sync;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rx_data  <= 1'b0;
+      thr_sync <= 2'b00;
+    end else begin
+      rx_data  <= cmp;
+      thr_sync <= {thr_sync[0], thr};
+    end
+
+  // ----------------------------------------------------------------------------
+  // Offset search
+  // ----------------------------------------------------------------------------
+
+  localparam logic [5:0] SETTLE_LAST  = 6'd63;
+  localparam logic [3:0] SAMPLE_FIRST = 4'd4;
+  localparam logic [3:0] SLOT_LAST    = 4'd10;
+
+  logic [5:0] settle_count;
+  logic       searching;
+  logic [2:0] bit_index;
+  logic [3:0] slot_count;
+  logic [2:0] ones;
+  logic       keep;
+
+  // At slot counts 4 to 10 rx_data holds the decisions taken 4 to 10 cycles
+  // after the trial bit was set. The last one is not yet in ones, so keep adds it.
+  assign keep = ({1'b0, ones} + {3'b000, rx_data}) >= 4'd4;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      settle_count <= '0;
+      searching    <= 1'b0;
+      bit_index    <= 3'd5;
+      slot_count   <= '0;
+      ones         <= '0;
+      trim         <= 6'b100000;
+      cal_done     <= 1'b0;
+    end else if (!searching && !cal_done) begin
+      settle_count <= settle_count + 6'd1;
+      if (settle_count == SETTLE_LAST)
+        searching <= 1'b1;
+    end else if (searching) begin
+      slot_count <= slot_count + 4'd1;
+      if (slot_count >= SAMPLE_FIRST)
+        ones <= ones + {2'b00, rx_data};
+      if (slot_count == SLOT_LAST) begin
+        trim[bit_index] <= keep;
+        slot_count      <= '0;
+        ones            <= '0;
+        if (bit_index == 3'd0) begin
+          searching <= 1'b0;
+          cal_done  <= 1'b1;
+        end else begin
+          bit_index           <= bit_index - 3'd1;
+          trim[bit_index - 1] <= 1'b1;
+        end
+      end
+    end
+
+  assign ctr_en = cal_done;
+  assign rf_en  = cal_done;
+  assign thr_en = thr_sync[1] & cal_done;
+
+  // ----------------------------------------------------------------------------
+  // Bit recovery
+  // ----------------------------------------------------------------------------
+
+  localparam logic [2:0] STROBE_PHASE = 3'd6;
+  localparam logic [2:0] ZERO_LAST    = 3'd7;
+
+  logic [1:0] history;
+  logic [2:0] phase;
+  logic [2:0] phase_next;
+  logic [2:0] zero_count;
+  logic       active;
+  logic       confirm;
+  logic       strobe_next;
+  logic       majority;
+
+  // The edge is confirmed as cmp is sampled, so phase reads 0 in the cycle
+  // where rx_data holds the second 1. cmp therefore feeds several flops
+  // directly and must be synchronous to clk. History is held at 1 during the
+  // search to avoid timing bits from trim steps.
+  assign confirm     = cal_done & cmp & rx_data & ~history[0] & ~history[1];
+  assign phase_next  = confirm ? 3'd0 : phase + 3'd1;
+  assign strobe_next = active & ~confirm & (phase_next == STROBE_PHASE);
+  assign majority    = (history[0] & rx_data) | (history[0] & cmp) | (rx_data & cmp);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      history    <= 2'b11;
+      phase      <= '0;
+      zero_count <= '0;
+      active     <= 1'b0;
+      rx_bit     <= 1'b0;
+      rx_strobe  <= 1'b0;
+    end else begin
+      history   <= cal_done ? {history[0], rx_data} : 2'b11;
+      phase     <= phase_next;
+      rx_strobe <= strobe_next;
+
+      if (confirm) begin
+        active     <= 1'b1;
+        zero_count <= '0;
+      end else if (strobe_next) begin
+        rx_bit <= majority;
+        if (majority) begin
+          zero_count <= '0;
+        end else if (zero_count == ZERO_LAST) begin
+          zero_count <= '0;
+          active     <= 1'b0;
+        end else begin
+          zero_count <= zero_count + 3'd1;
+        end
+      end
+    end
+
+endmodule

@@ -1,0 +1,579 @@
+// ==============================================================================
+// tb_frowake.sv  Self-checking testbench for frowake_ctrl
+// ==============================================================================
+
+`timescale 1ns/1ps
+
+module tb_frowake;
+
+  // ----------------------------------------------------------------------------
+  // Timing and stimulus constants
+  // ----------------------------------------------------------------------------
+
+  localparam real    HALF        = 250.0;
+  localparam real    PERIOD      = 500.0;
+  localparam real    BIT         = 4000.0;
+  localparam integer CAL_CYCLES  = 132;
+  localparam integer STREAM_BITS = 12;
+  localparam integer TAIL_ZEROS  = 7;
+  localparam integer MAX_STROBES = 64;
+
+  localparam logic [0:STREAM_BITS-1] STREAM = 12'b1010_1011_0010;
+
+  // Strong carrier: onset seen after 0.1 us and a 1 read for 2.4 us longer
+  // than sent. A 1 ahead of a lone 0 is stretched 50 ns more, so that 0 reads
+  // only 1.55 us.
+  localparam real STRONG_ONSET   = 100.0;
+  localparam real STRONG_HOLD    = 2500.0;
+  localparam real STRONG_LONE    = 2550.0;
+
+  // Weak carrier: a lone 1 reads high for 3.77 us
+  localparam real WEAK_ONSET     = 400.0;
+  localparam real WEAK_HOLD      = 170.0;
+
+  localparam integer MODE_MODEL  = 0;
+  localparam integer MODE_STREAM = 1;
+  localparam integer MODE_FIXED  = 2;
+  localparam integer MODE_LIST   = 3;
+
+  // ----------------------------------------------------------------------------
+  // Device under test
+  // ----------------------------------------------------------------------------
+
+  logic        clk;
+  logic        rst_n;
+  logic        cmp;
+  logic        thr;
+  wire  [12:0] dout;
+
+  wire  [5:0]  trim      = dout[12:7];
+  wire         ctr_en    = dout[6];
+  wire         thr_en    = dout[5];
+  wire         rf_en     = dout[4];
+  wire         cal_done  = dout[3];
+  wire         rx_data   = dout[2];
+  wire         rx_bit    = dout[1];
+  wire         rx_strobe = dout[0];
+
+  frowake_cosim dut (
+    .din  ({thr, cmp, rst_n, clk}),
+    .dout (dout)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Clock
+  // ----------------------------------------------------------------------------
+
+  logic clk_enable = 1'b0;
+
+  always #(HALF) if (clk_enable) clk = ~clk;
+
+  // ----------------------------------------------------------------------------
+  // Comparator models
+  // ----------------------------------------------------------------------------
+
+  // Offsets and DAC weights are in hundredths of a code
+  integer offset;
+  integer weight [0:5];
+  integer mode        = MODE_FIXED;
+  logic   fixed_level = 1'b0;
+
+  logic   level_list [0:255];
+  integer list_index = 0;
+
+  real    on_time  [0:15];
+  real    off_time [0:15];
+  integer intervals = 0;
+
+  function automatic integer trim_effective(input logic [5:0] code, input logic centre);
+    integer sum;
+    sum = centre ? 50 : 0;
+    for (int i = 0; i < 6; i++)
+      if (code[i]) sum += weight[i];
+    return sum;
+  endfunction
+
+  function automatic logic envelope(input real when);
+    for (int i = 0; i < intervals; i++)
+      if (when >= on_time[i] && when < off_time[i])
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // cmp is set half a period ahead of the edge that samples it
+  always @(negedge clk)
+    case (mode)
+      MODE_MODEL:  cmp = (offset - trim_effective(trim, ctr_en)) > 0;
+      MODE_STREAM: cmp = envelope($realtime + HALF);
+      MODE_LIST: begin
+        cmp = (list_index < 256) ? level_list[list_index] : 1'b0;
+        list_index++;
+      end
+      default:     cmp = fixed_level;
+    endcase
+
+  // ----------------------------------------------------------------------------
+  // Strobe log
+  // ----------------------------------------------------------------------------
+
+  logic   collect = 1'b0;
+  integer strobes = 0;
+  real    strobe_time [0:MAX_STROBES-1];
+  logic   strobe_bit  [0:MAX_STROBES-1];
+  integer failures    = 0;
+
+  always @(posedge clk)
+    if (collect) begin
+      if ($isunknown(rx_strobe)) begin
+        $display("unknown rx_strobe at %0.1f ns", $realtime);
+        failures++;
+      end else if (rx_strobe) begin
+        if (strobes < MAX_STROBES) begin
+          strobe_time[strobes] = $realtime - PERIOD;
+          strobe_bit[strobes]  = rx_bit;
+        end
+        strobes++;
+      end
+    end
+
+  // ----------------------------------------------------------------------------
+  // Helpers
+  // ----------------------------------------------------------------------------
+
+  task automatic check(input logic pass, input string what);
+    if (!pass) begin
+      $display("FAIL %s at %0.1f ns", what, $realtime);
+      failures++;
+    end
+  endtask
+
+  task automatic set_weights(input integer msb_percent);
+    for (int i = 0; i < 5; i++)
+      weight[i] = 100 << i;
+    weight[5] = 32 * msb_percent;
+  endtask
+
+  // Releases reset and returns the edge count at which cal_done rose
+  task automatic release_and_search(output integer rise_edge);
+    rise_edge = 0;
+    @(negedge clk) rst_n = 1'b1;
+    for (int edge_count = 1; edge_count <= CAL_CYCLES + 8 && rise_edge == 0; edge_count++) begin
+      @(posedge clk) #1;
+      check(ctr_en === cal_done && rf_en === cal_done, "ctr_en and rf_en follow cal_done");
+      if (cal_done !== 1'b1)
+        check(thr_en === 1'b0, "thr_en low during search");
+      else
+        rise_edge = edge_count;
+    end
+  endtask
+
+  task automatic calibrate;
+    integer rise_edge;
+    mode   = MODE_MODEL;
+    offset = 2030;
+    thr    = 1'b1;
+    rst_n  = 1'b0;
+    #(2 * PERIOD);
+    release_and_search(rise_edge);
+    check(rise_edge == CAL_CYCLES, "cal_done after 132 edges");
+    intervals = 0;
+    mode      = MODE_STREAM;
+  endtask
+
+  task automatic build_stream(input real start, input real onset, input real hold,
+                              input real hold_lone);
+    integer first;
+    integer last;
+    integer zeros;
+    intervals = 0;
+    first     = 0;
+    while (first < STREAM_BITS) begin
+      if (!STREAM[first]) begin
+        first++;
+      end else begin
+        last = first;
+        while (last + 1 < STREAM_BITS && STREAM[last + 1])
+          last++;
+        zeros = 0;
+        while (last + 1 + zeros < STREAM_BITS && !STREAM[last + 1 + zeros])
+          zeros++;
+        on_time[intervals]  = start + first * BIT + onset;
+        off_time[intervals] = start + (last + 1) * BIT
+                              + ((zeros == 1 && last + 2 < STREAM_BITS) ? hold_lone : hold);
+        intervals++;
+        first = last + 1;
+      end
+    end
+  endtask
+
+  // Latest rising clock edge at or before now
+  function automatic real last_edge;
+    return $floor(($realtime - HALF) / PERIOD) * PERIOD + HALF;
+  endfunction
+
+  task automatic check_strobes(input real start, input integer expected, input string label);
+    integer misses;
+    logic   want;
+    real    lag;
+    string  seen;
+    misses = 0;
+    seen   = "";
+    if (strobes != expected) begin
+      $display("FAIL %s: %0d strobes, %0d expected", label, strobes, expected);
+      misses++;
+    end
+    for (int k = 0; k < strobes && k < expected && k < MAX_STROBES; k++) begin
+      want = (k < STREAM_BITS) ? STREAM[k] : 1'b0;
+      lag  = strobe_time[k] - (start + k * BIT);
+      seen = {seen, strobe_bit[k] ? "1" : "0"};
+      if (strobe_bit[k] !== want || lag < 2000.0 || lag > 5000.0) begin
+        $display("FAIL %s: bit %0d read %b at %0.1f ns after its start", label, k,
+                 strobe_bit[k], lag);
+        misses++;
+      end
+    end
+    $display("%-28s %s  %s", label, seen, misses ? "FAIL" : "ok");
+    failures += misses;
+  endtask
+
+  // One frame 20 us after the latest edge, then silence past the idle point
+  task automatic run_frame(input real align, input real onset, input real hold,
+                           input real hold_lone, input string label);
+    real start;
+    start   = last_edge() + 20000.0 + align;
+    strobes = 0;
+    collect = 1'b1;
+    build_stream(start, onset, hold, hold_lone);
+    repeat (2 * (STREAM_BITS + TAIL_ZEROS + 10) * 4) @(posedge clk);
+    collect = 1'b0;
+    check_strobes(start, STREAM_BITS + TAIL_ZEROS, label);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Reset with unknown inputs
+  // ----------------------------------------------------------------------------
+
+  integer unknown_outputs = 0;
+
+  task automatic count_unknown(input string label);
+    integer count;
+    count = 0;
+    for (int i = 0; i < 13; i++)
+      if ($isunknown(dout[i]))
+        count++;
+    $display("%-28s dout=%b unknown=%0d", label, dout, count);
+    unknown_outputs += count;
+  endtask
+
+  task automatic test_reset;
+    clk   = 1'bx;
+    rst_n = 1'bx;
+    cmp   = 1'bx;
+    thr   = 1'bx;
+    #1000;
+    rst_n = 1'b0;
+    #1;
+    count_unknown("reset from power-up");
+
+    rst_n = 1'b1;
+    clk   = 1'b0;
+    repeat (20) begin
+      #(HALF) clk = 1'b1;
+      #(HALF) clk = 1'b0;
+    end
+    clk = 1'bx;
+    #(HALF);
+    rst_n = 1'b0;
+    #1;
+    count_unknown("reset after unknown inputs");
+    check(trim === 6'b100000, "trim reset value");
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Offset search
+  // ----------------------------------------------------------------------------
+
+  task automatic test_search(input integer msb_percent);
+    integer rise_edge;
+    integer residual;
+    integer worst;
+    integer misses;
+    integer cases;
+    integer miss_from;
+    integer seed;
+    logic   [5:0] final_trim;
+
+    set_weights(msb_percent);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+    worst      = 0;
+    misses     = 0;
+    cases      = 0;
+    miss_from  = -1;
+    seed       = 7;
+
+    // Offsets run from 0 to one code above the full-scale trim
+    for (offset = 0; offset <= trim_effective(6'b111111, 1'b0) + 100; offset += 10) begin
+      mode  = MODE_MODEL;
+      thr   = cases[0];
+      rst_n = 1'b0;
+      #(2 * PERIOD);
+      release_and_search(rise_edge);
+      check(rise_edge == CAL_CYCLES, "cal_done after 132 edges");
+
+      // Trim must hold while cmp keeps moving
+      final_trim = trim;
+      mode       = MODE_FIXED;
+      repeat (16) begin
+        fixed_level = $random(seed);
+        @(posedge clk) #1;
+        check(trim === final_trim, "trim held after cal_done");
+        check(thr_en === thr, "thr_en follows thr");
+      end
+
+      residual = offset - trim_effective(trim, ctr_en);
+      if (residual < 0 ? -residual > worst : residual > worst)
+        worst = residual < 0 ? -residual : residual;
+      if (residual < -50 || residual > 50) begin
+        misses++;
+        if (miss_from < 0)
+          miss_from = offset;
+      end else if (miss_from >= 0) begin
+        $display("residual beyond 0.5 code for offsets %0.2f to %0.2f",
+                 miss_from / 100.0, (offset - 10) / 100.0);
+        miss_from = -1;
+      end
+      cases++;
+    end
+    if (miss_from >= 0)
+      $display("residual beyond 0.5 code for offsets %0.2f to %0.2f",
+               miss_from / 100.0, (offset - 10) / 100.0);
+
+    $display("msb weight %0.2f: %0d offsets, %0d beyond 0.5 code, worst residual %0.2f code",
+             weight[5] / 100.0, cases, misses, worst / 100.0);
+    failures += misses;
+  endtask
+
+  // Each window alternates 4 votes for its decision with 3 against, starting
+  // and ending with a vote for, and every sample outside a window votes
+  // against. A window off by one cycle or a wrong threshold flips the decision.
+  task automatic test_vote;
+    localparam integer FIRST_SLOT_EDGE = 67;
+    logic   [5:0] codes [0:3];
+    logic   decision;
+    integer rise_edge;
+    integer slot;
+    integer step;
+
+    set_weights(100);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+    codes[0]   = 6'b101101;
+    codes[1]   = 6'b010010;
+    codes[2]   = 6'b000000;
+    codes[3]   = 6'b111111;
+
+    for (int c = 0; c < 4; c++) begin
+      for (int edge_number = 1; edge_number <= 256; edge_number++) begin
+        slot = (edge_number < FIRST_SLOT_EDGE) ? 0 : (edge_number - FIRST_SLOT_EDGE) / 11;
+        step = (edge_number < FIRST_SLOT_EDGE) ? 0 : (edge_number - FIRST_SLOT_EDGE) % 11;
+        decision = (slot < 6) ? codes[c][5 - slot] : 1'b0;
+        if (step >= 3 && step <= 9)
+          level_list[edge_number - 1] = ((step - 3) % 2 == 0) ? decision : ~decision;
+        else
+          level_list[edge_number - 1] = ~decision;
+      end
+      rst_n      = 1'b0;
+      mode       = MODE_FIXED;
+      #(2 * PERIOD);
+      list_index = 0;
+      mode       = MODE_LIST;
+      release_and_search(rise_edge);
+      check(rise_edge == CAL_CYCLES, "cal_done after 132 edges");
+      check(trim === codes[c], "trim follows the majority of each window");
+      $display("%-28s trim=%b  %s", $sformatf("vote, code %b", codes[c]), trim,
+               trim === codes[c] ? "ok" : "FAIL");
+    end
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Bit recovery
+  // ----------------------------------------------------------------------------
+
+  // For each combination of the samples at phases 4, 5 and 6 a strobe is
+  // expected exactly at phase 6, then a 0 strobe one bit later. The last
+  // block runs on into 8 decoded zeros.
+  task automatic test_phase;
+    localparam integer BLOCK = 21;
+    logic [0:BLOCK-1] block;
+    real    first_edge;
+    integer expected;
+    integer misses;
+    logic   want;
+    real    want_time;
+
+    set_weights(100);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+    calibrate;
+
+    // Samples -5 to 15 around phase 0 at index 5
+    for (int c = 0; c < 8; c++) begin
+      block = 21'b00001_1111_000_0_00000000;
+      block[9]  = c[2];
+      block[10] = c[1];
+      block[11] = c[0];
+      for (int i = 0; i < BLOCK; i++)
+        level_list[c * BLOCK + i] = block[i];
+    end
+    for (int i = 8 * BLOCK; i < 256; i++)
+      level_list[i] = 1'b0;
+
+    @(posedge clk) #1;
+    strobes    = 0;
+    collect    = 1'b1;
+    list_index = 0;
+    mode       = MODE_LIST;
+    @(negedge clk);
+    first_edge = $realtime + HALF;
+    repeat (8 * BLOCK + 80) @(posedge clk);
+    collect = 1'b0;
+
+    misses   = 0;
+    expected = 8 * 2 + TAIL_ZEROS;
+    if (strobes != expected) begin
+      $display("FAIL phase: %0d strobes, %0d expected", strobes, expected);
+      misses++;
+    end
+    for (int k = 0; k < strobes && k < expected; k++) begin
+      want      = (k < 16 && k % 2 == 0) ? ((k / 2) >= 3 && (k / 2) != 4) : 1'b0;
+      want_time = (k < 16) ? first_edge + ((k / 2) * BLOCK + 11 + (k % 2) * 8) * PERIOD
+                           : first_edge + (7 * BLOCK + 11 + (k - 14) * 8) * PERIOD;
+      if (strobe_bit[k] !== want || strobe_time[k] != want_time) begin
+        $display("FAIL phase: strobe %0d read %b at %0.1f ns, %b at %0.1f ns expected", k,
+                 strobe_bit[k], strobe_time[k], want, want_time);
+        misses++;
+      end
+    end
+    $display("%-28s %0d strobes  %s", "phase 4 to 6 majority", strobes, misses ? "FAIL" : "ok");
+    failures += misses;
+  endtask
+
+  task automatic test_strong;
+    string label;
+    set_weights(100);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+    for (int k = 0; k < 8; k++) begin
+      label = $sformatf("strong, start +%0.2f ns", k * 62.5);
+      calibrate;
+      run_frame(k * 62.5, STRONG_ONSET, STRONG_HOLD, STRONG_LONE, label);
+    end
+
+    // A second frame must restart recovery after it went idle
+    calibrate;
+    run_frame(0.0, STRONG_ONSET, STRONG_HOLD, STRONG_LONE, "strong, first frame");
+    run_frame(312.5, STRONG_ONSET, STRONG_HOLD, STRONG_LONE, "strong, frame after idle");
+  endtask
+
+  task automatic test_weak;
+    string label;
+    set_weights(100);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+    for (int k = 0; k < 16; k++) begin
+      label = $sformatf("weak, onset +%0.2f ns", k * 31.25);
+      calibrate;
+      run_frame(k * 31.25, WEAK_ONSET, WEAK_HOLD, WEAK_HOLD, label);
+    end
+  endtask
+
+  task automatic test_silent;
+    set_weights(100);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+
+    calibrate;
+    strobes = 0;
+    collect = 1'b1;
+    repeat (400) @(posedge clk);
+    collect = 1'b0;
+    check(strobes == 0, "no strobes from a silent input");
+    $display("%-28s strobes=%0d", "silent input", strobes);
+
+    calibrate;
+    mode        = MODE_FIXED;
+    fixed_level = 1'b1;
+    strobes     = 0;
+    collect     = 1'b1;
+    repeat (400) @(posedge clk);
+    collect = 1'b0;
+    check(strobes == 0, "no strobes from a constant 1");
+    $display("%-28s strobes=%0d", "input held at 1", strobes);
+  endtask
+
+  task automatic test_reset_during_reception;
+    real    start;
+    integer rise_edge;
+    set_weights(100);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+
+    // Reset lands inside the 11 run, after six strobes
+    calibrate;
+    start   = last_edge() + 20000.0 + 187.5;
+    strobes = 0;
+    collect = 1'b1;
+    build_stream(start, STRONG_ONSET, STRONG_HOLD, STRONG_LONE);
+    #(start + 6.5 * BIT - $realtime);
+    rst_n = 1'b0;
+    #1;
+    check(trim === 6'b100000 && dout[6:0] === 7'b0, "outputs at reset values");
+    #(4 * PERIOD);
+    check(dout === 13'b1_0000_0000_0000, "outputs held in reset");
+    collect = 1'b0;
+    check_strobes(start, 6, "strobes before reset");
+
+    // Fresh search and stream after release
+    mode      = MODE_MODEL;
+    intervals = 0;
+    release_and_search(rise_edge);
+    check(rise_edge == CAL_CYCLES, "cal_done after 132 edges once released");
+    mode = MODE_STREAM;
+    run_frame(187.5, STRONG_ONSET, STRONG_HOLD, STRONG_LONE, "stream after reset");
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Test selection
+  // ----------------------------------------------------------------------------
+
+  // Icarus compares a plusarg string reliably only as a packed vector
+  logic [8*16-1:0] test;
+  integer          msb_percent;
+
+  initial begin
+    if (!$value$plusargs("test=%s", test))
+      test = "search";
+    if (!$value$plusargs("msb_percent=%d", msb_percent))
+      msb_percent = 100;
+
+    if      (test == "reset")    test_reset;
+    else if (test == "search")   test_search(msb_percent);
+    else if (test == "vote")     test_vote;
+    else if (test == "phase")    test_phase;
+    else if (test == "strong")   test_strong;
+    else if (test == "weak")     test_weak;
+    else if (test == "silent")   test_silent;
+    else if (test == "midreset") test_reset_during_reception;
+    else begin
+      $display("unknown test %0s", test);
+      failures++;
+    end
+
+    if (test == "reset")
+      $display("reset_unknown_outputs = %0d", unknown_outputs);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
