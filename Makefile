@@ -7,7 +7,7 @@ BUILD    := build
 
 RTL      := rtl/frowake_cosim.sv rtl/frowake_ctrl.sv
 
-.PHONY: all logic clean
+.PHONY: all check logic clean
 
 all: $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc
 
@@ -35,6 +35,21 @@ $(BUILD)/frowake_cosim.inc: $(BUILD)/frowake_cosim.vvp
 
 logic:
 	python3 -m pytest -q tests/test_logic.py
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all
+	@for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "make: open items in signoff/pending"
+	@cat signoff/pending
+	python3 -m pytest -q tests
 
 $(BUILD):
 	mkdir -p $@

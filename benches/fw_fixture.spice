@@ -60,7 +60,7 @@ ctuning  rf_in vss {ctune}
 * 10110010, with bit k starting at t_data + k t_bit. A carrier of search
 * times the pattern's amplitude can be sent during the offset search.
 
-.subckt fw_ook_envelope env vss t_data=80.13u t_bit=4u search=0 t_search0=40u t_search1=77u
+.subckt fw_ook_envelope env vss t_data=80.13u t_bit=4u search=0 t_search0=40u t_search1=78u
 .func win(t0, t1) {min(1, max(0, (time - t0)/10n)) - min(1, max(0, (time - t1)/10n))}
 benvelope env vss V = search*win(t_search0, t_search1)
 +                   + win(t_data, t_data + t_bit)
@@ -115,7 +115,7 @@ xbb     vdd vss det ref ib_bb ib_dac
 xsupply   vdd   0 fw_host_supply
 xref      iref  0 fw_host_reference
 xclock    clk   0 fw_host_clock t_start=10u
-xreset    rst_n 0 fw_host_level t_on=12u
+xreset    rst_n 0 fw_host_level t_on=12.25u
 xthr      thr   0 fw_host_level t_on=10u
 xenvelope env   0 fw_ook_envelope t_data={t_data} t_bit={t_bit} search={search}
 xcarrier  rf_in env 0 fw_rf_source vpeak={vpeak} ctune={ctune}

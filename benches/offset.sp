@@ -1,5 +1,8 @@
 * offset  Offset of baseband and comparator before and after calibration
 
+.include fw_fixture.spice
+.include ../cells/fw_afe.spice
+
 * ------------------------------------------------------------------------------
 * Timing and input ramps
 * ------------------------------------------------------------------------------
@@ -7,15 +10,13 @@
 * fine after cal_done, and again with thr high for the slicing threshold.
 * frowake.post reads the window lines below.
 
-.param t_coarse  = 20u
-.param t_cal     = 38u
-.param t_fine    = 106u
-.param t_thr     = 121u
-.param t_step    = 124u
-.param t_stop    = 142u
+.param t_coarse  = 12u
+.param t_cal     = 30.25u
+.param t_fine    = 98u
+.param t_thr     = 113.25u
+.param t_step    = 116u
+.param t_stop    = 134u
 .param vcm       = 0.2
-.param rdet      = 200k
-.param cdet      = 0.75p
 
 vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse+16u} 6m {t_cal-1u} 0
 +                {t_fine} -0.7m {t_fine+14u} 0.7m
@@ -24,6 +25,8 @@ vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse+16u} 6m {t_cal-1u} 0
 * ------------------------------------------------------------------------------
 * Host and detector outputs
 * ------------------------------------------------------------------------------
+* Each input sees the detector's output impedance: the follower's 26 kOhm
+* emitter resistance at 1 uA with Ce, then the Rf and Cf filter.
 
 xsupply vdd   0 fw_host_supply
 xref    iref  0 fw_host_reference
@@ -33,10 +36,14 @@ xthr    thr   0 fw_host_level t_on={t_thr}
 
 bdet    det_src 0 V = {vcm} + v(ramp)/2
 bref    ref_src 0 V = {vcm} - v(ramp)/2
-rdet    det_src det {rdet}
-cdet    det     0   {cdet}
-rref    ref_src ref {rdet}
-cref    ref     0   {cdet}
+redet   det_src emit_d 26k
+cedet   emit_d  0      0.5p
+rfdet   emit_d  det    159k
+cfdet   det     0      1p
+reref   ref_src emit_r 26k
+ceref   emit_r  0      0.5p
+rfref   emit_r  ref    159k
+cfref   ref     0      1p
 
 * ------------------------------------------------------------------------------
 * Bias, baseband, comparator and buffers
@@ -80,8 +87,10 @@ xlogic core_clk core_rst_n core_thr core_cmp
 * Run
 * ------------------------------------------------------------------------------
 
-.options method=gear reltol=1e-4
-.tran 10n {t_stop}
+* Trapezoidal integration, because gear stops with timestep too small at
+* falling clock edges in this circuit.
+.options reltol=1e-4
+.tran 10n {t_stop} 0 50n
 
 .control
 save v(ramp) v(core_clk) v(core_cmp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

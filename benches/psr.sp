@@ -1,5 +1,7 @@
 * psr  Bias output shift under a supply sinusoid
 
+.include fw_fixture.spice
+
 * ------------------------------------------------------------------------------
 * Timing and ripple
 * ------------------------------------------------------------------------------

@@ -1,5 +1,8 @@
 * rx300  Whole receiver decoding the pattern at 300 mV peak
 
+.include fw_fixture.spice
+.include ../cells/fw_afe.spice
+
 * ------------------------------------------------------------------------------
 * Timing and carrier
 * ------------------------------------------------------------------------------
@@ -26,8 +29,10 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 * The carrier amplitude is read at Qd's base over the last microsecond of the
 * pattern's last 1.
 
-.options method=gear reltol=1e-4
-.tran 10n {t_stop}
+* Trapezoidal integration, because gear stops with timestep too small at
+* falling clock edges in this circuit.
+.options reltol=1e-4
+.tran 10n {t_stop} 0 50n
 
 .control
 save v(rx_strobe) v(rx_bit) v(cal_done) v(xbench.xafe.xdet.base_d)

@@ -1,5 +1,7 @@
 * sens  Bias supply sensitivity over the supply range
 
+.include fw_fixture.spice
+
 vsupply src 0 {vdd}
 rsupply src vdd 0.5
 

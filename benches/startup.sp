@@ -1,5 +1,8 @@
 * startup  Supply rise, bias settling and calibration, no carrier
 
+.include fw_fixture.spice
+.include ../cells/fw_afe.spice
+
 * ------------------------------------------------------------------------------
 * Host
 * ------------------------------------------------------------------------------
@@ -8,7 +11,7 @@ xsupply vdd_host 0 fw_host_supply
 vidd    vdd_host vdd 0
 xref    iref  0 fw_host_reference
 xclock  clk   0 fw_host_clock t_start=10u
-xreset  rst_n 0 fw_host_level t_on=12u
+xreset  rst_n 0 fw_host_level t_on=12.25u
 xthr    thr   0 fw_host_level t_on=10u
 xsource rf_in 0 0 fw_rf_source
 
@@ -65,8 +68,10 @@ xlogic core_clk core_rst_n core_thr core_cmp
 * The logic runs as events and draws nothing from vdd, so idd_listen_ua is
 * the current of the transistors alone.
 
-.options method=gear reltol=1e-4
-.tran 10n 100u
+* Trapezoidal integration, because gear stops with timestep too small at
+* falling clock edges in this circuit.
+.options reltol=1e-4
+.tran 10n 100u 0 50n
 
 .control
 save i(vidd) i(vib_det) i(vib_vb) i(vib_bb) i(vib_dac) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

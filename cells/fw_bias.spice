@@ -26,7 +26,9 @@ XCref4  iref     vdd      cap_cmim w=33u l=33u
 * ------------------------------------------------------------------------------
 * Peaking source
 * ------------------------------------------------------------------------------
-XQ1     y        x        vss  vss  npn13G2 Nx=1
+* Self-heating is off (selft=0). At a few microamps it is far below 0.1 K,
+* and the thermal node stalls the solver.
+XQ1     y        x        vss  vss  npn13G2 Nx=1 selft=0
 
 * R1, 13 segments
 XR1_01  x        r1_01    vss  rppd w=1u l=7.5u
@@ -44,14 +46,14 @@ XR1_12  r1_11    r1_12    vss  rppd w=1u l=7.5u
 XR1_13  r1_12    y        vss  rppd w=1u l=7.5u
 
 * Q2, eight units
-XQ2a    mirror   y        emitter  vss  npn13G2 Nx=1
-XQ2b    mirror   y        emitter  vss  npn13G2 Nx=1
-XQ2c    mirror   y        emitter  vss  npn13G2 Nx=1
-XQ2d    mirror   y        emitter  vss  npn13G2 Nx=1
-XQ2e    mirror   y        emitter  vss  npn13G2 Nx=1
-XQ2f    mirror   y        emitter  vss  npn13G2 Nx=1
-XQ2g    mirror   y        emitter  vss  npn13G2 Nx=1
-XQ2h    mirror   y        emitter  vss  npn13G2 Nx=1
+XQ2a    mirror   y        emitter  vss  npn13G2 Nx=1 selft=0
+XQ2b    mirror   y        emitter  vss  npn13G2 Nx=1 selft=0
+XQ2c    mirror   y        emitter  vss  npn13G2 Nx=1 selft=0
+XQ2d    mirror   y        emitter  vss  npn13G2 Nx=1 selft=0
+XQ2e    mirror   y        emitter  vss  npn13G2 Nx=1 selft=0
+XQ2f    mirror   y        emitter  vss  npn13G2 Nx=1 selft=0
+XQ2g    mirror   y        emitter  vss  npn13G2 Nx=1 selft=0
+XQ2h    mirror   y        emitter  vss  npn13G2 Nx=1 selft=0
 
 * R2, 12 segments matched to R1
 XR2_01  emitter  r2_01    vss  rppd w=1u l=7.5u

@@ -27,14 +27,16 @@ XRb_r    ib_vb    base_r    vss  rppd w=0.5u l=98u
 * ------------------------------------------------------------------------------
 * 200 kOhm, emitters held 0.2 V above vss
 XRvb     ib_vb    vb_diode  vss  rppd w=0.5u l=394u
-XQvb     vb_diode vb_diode  vss  vss  npn13G2 Nx=1
+* Self-heating is off (selft=0). At a few microamps it is far below 0.1 K,
+* and the thermal node stalls the solver.
+XQvb     vb_diode vb_diode  vss  vss  npn13G2 Nx=1 selft=0
 XCvb     ib_vb    vss       cap_cmim w=36u l=36u
 
 * ------------------------------------------------------------------------------
 * Followers
 * ------------------------------------------------------------------------------
-XQd      vdd      base_d    emit_d  vss  npn13G2 Nx=1
-XQr      vdd      base_r    emit_r  vss  npn13G2 Nx=1
+XQd      vdd      base_d    emit_d  vss  npn13G2 Nx=1 selft=0
+XQr      vdd      base_r    emit_r  vss  npn13G2 Nx=1 selft=0
 
 XCe_d    emit_d   vss       cap_cmim w=18.3u l=18.3u
 XCe_r    emit_r   vss       cap_cmim w=18.3u l=18.3u

@@ -226,6 +226,18 @@ def final_value(time, values, window):
     return total / window
 
 
+def period_averages(time, values, period):
+    """(window end, mean) over back-to-back windows of one period from the record's start."""
+    if period <= 0:
+        raise MeasureError("averaging period must be positive")
+    count = int((time[-1] - time[0]) / period)
+    if count < 2:
+        raise MeasureError("record holds fewer than two averaging periods")
+    ends = [time[0] + period * (index + 1) for index in range(count)]
+    means = [average(time, values, end - period, end) for end in ends]
+    return ends, means
+
+
 def settle_time(time, values, final, tolerance):
     """Last time the trace lies outside tolerance (a fraction) of final."""
     if final == 0:

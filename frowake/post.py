@@ -12,11 +12,14 @@ from frowake import measure
 FAILED_US = 999.0
 FAILED_MV = 999.0
 
-# Bias outputs at each corner, from the startup bench's own runs (schematic)
+# Bias outputs at each corner. The typical values are the startup bench's own
+# schematic run, and the slow and fast ones scale them by the PCS-ED's corner
+# currents (0.85 and 1.35 against 1.08 uA), except ib_dac, which follows the
+# host's reference.
 EXPECTED_BIAS_UA = {
-    "tt":   {"ib_det": 1.00, "ib_vb": 1.00, "ib_bb": 4.00, "ib_dac": 0.50},
-    "slow": {"ib_det": 0.85, "ib_vb": 0.85, "ib_bb": 3.40, "ib_dac": 0.50},
-    "fast": {"ib_det": 1.25, "ib_vb": 1.25, "ib_bb": 5.00, "ib_dac": 0.50},
+    "tt":   {"ib_det": 0.996, "ib_vb": 0.978, "ib_bb": 3.95, "ib_dac": 0.570},
+    "slow": {"ib_det": 0.784, "ib_vb": 0.770, "ib_bb": 3.11, "ib_dac": 0.570},
+    "fast": {"ib_det": 1.245, "ib_vb": 1.222, "ib_bb": 4.94, "ib_dac": 0.570},
 }
 
 
@@ -112,7 +115,10 @@ def startup(args):
         if reason:
             reasons.append(reason)
             continue
-        settle = max(settle, measure.settle_time(time, trace, final, 0.01))
+        # Kickback from the comparator puts spikes on the outputs at every
+        # clock edge, so settling is judged on the mean of each clock period.
+        ends, means = measure.period_averages(time, trace, args.clock_period)
+        settle = max(settle, measure.settle_time(ends, means, final, 0.01))
         print(f"{name}_final_ua = {final:.4f}")
     if reasons:
         for reason in reasons:
@@ -222,6 +228,7 @@ def main(argv=None):
     start = commands.add_parser("startup")
     start.add_argument("--waves", default="startup.txt")
     start.add_argument("--window", type=float, default=5e-6)
+    start.add_argument("--clock-period", type=float, default=500e-9)
     start.set_defaults(run=startup)
     trims = commands.add_parser("offset")
     trims.add_argument("--waves", default="offset.txt")

@@ -139,6 +139,30 @@ def test_settle_time_of_exponential_fall():
     assert settle == pytest.approx(tau * math.log(100), rel=0.01)
 
 
+def test_spikes_at_clock_edges_do_not_delay_averaged_settling():
+    tau, period = 2e-6, 0.5e-6
+    time, trace = exponential(4.0, 0.0, tau, 40e-6, points=8000)
+    spiked = [value + (2.0 if (t % period) < 10e-9 else 0.0) for t, value in zip(time, trace)]
+    assert measure.settle_time(time, spiked, 4.0, 0.01) > 39e-6
+    final = measure.final_value(time, spiked, 5e-6)
+    ends, means = measure.period_averages(time, spiked, period)
+    settle = measure.settle_time(ends, means, final, 0.01)
+    assert tau * math.log(100) - period <= settle <= tau * math.log(100) + 2 * period
+
+
+def test_period_averages_of_square_wave():
+    time = [k * 1e-9 for k in range(2001)]
+    trace = [1.0 if (k // 250) % 2 == 0 else 3.0 for k in range(2001)]
+    ends, means = measure.period_averages(time, trace, 500e-9)
+    assert ends == pytest.approx([0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6])
+    assert means == pytest.approx([2.0] * 4, rel=0.01)
+
+
+def test_period_longer_than_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.period_averages([0.0, 1e-6], [1.0, 1.0], 0.8e-6)
+
+
 def test_final_value_of_ramp():
     time = [k * 1e-6 for k in range(11)]
     trace = [float(k) for k in range(11)]

@@ -1,0 +1,99 @@
+.. ==============================================================================
+.. design_review.rst  Plan review findings and their tests
+.. ==============================================================================
+
+Frowake design review
+=====================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who read only the
+requirements and the plan. A second review of the plan added cases S1 and S2.
+Each finding is listed below with its failing case, its severity, the fix and
+the test or run that covers it. A finding whose part is not built yet names the
+pending entry that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A 300 mV 1 is stretched by the slow discharge of Ce and Cf, so a lone 0
+       lasts only 3 to 5 samples and a recovery that restarts its phase on
+       every change decodes the pattern with 6 or 7 errors.
+     - serious
+     - Bits are timed from confirmed 0-to-1 changes only, rx_bit is the
+       majority of phases 4 to 6 and the strobe is at phase 6. The sinks are
+       1.0 uA with Ce + Cf of 1.5 pF.
+     - decode_300mv at three corners. Icarus recovery group: a 1 of 6.4 us, a
+       lone 0 of 1.55 us and a 00 of 5.6 us at all 8 clock alignments. The
+       rx300 sweep of the data start over 8 clock phases and the 100 mV decode
+       are not run yet (pending).
+   * - R2
+     - rx20 at the slow corner with a step limit tied to the carrier needs
+       about 650k points and reaches the 30-minute time-out, and CI exceeds
+       its budget.
+     - serious
+     - The carrier is exactly zero outside the 1 bits, each DAC cell is one
+       kit device, the offset ramps are short.
+     - rusage of one rx20 run at slow and one offset sample, in the README's
+       CPU table with CI's wall time.
+   * - R3
+     - The search ends 0 to 1 code from the null, so the residual offset
+       nearly fills the 0.5 mV limit.
+     - moderate
+     - A half-code centring cell is held on one side during the search and
+       moved at cal_done. The trim resets to 100000.
+     - offset_trimmed over 40 samples. Icarus search group: comparator offset
+       swept over the code range in 0.1-code steps, and the 30% heavy MSB,
+       which stays a listed miss.
+   * - R4
+     - With iref open the start-up rows pass on a dead front end.
+     - moderate
+     - bias_settle_us and cal_done_us print a failing value with the reason
+       when a bias output ends more than 30% from its corner value or the
+       search ends on a rail code.
+     - Measurement tests with a flat zero trace, a trace at 10% and the rail
+       codes. The planted open mirror gate is pending with the planted faults.
+   * - R5
+     - Supply ripple at 1 GHz reaches Q2's Vbe through its collector-base
+       capacitance and rectifies to +1% at 50 mV and +4% at 100 mV.
+     - moderate
+     - Node Y carries 0.6 pF of MIM to VSS, and the input and output branches
+       are reported apart.
+     - psr at 50 and 100 mV on the schematic, printing core_shift_pct,
+       in_shift_pct and out_shift_pct. The extracted run is pending with the
+       fw_bias layout.
+   * - R6
+     - A gains-only model cannot follow the clipped baseband at 300 mV.
+     - moderate
+     - The model takes the baseband's large-signal transfer from a .dc sweep.
+     - model_agreement_300mv, pending with the model bench.
+   * - R7
+     - The logic runs as events, so idd_listen_ua holds the transistors alone.
+     - moderate
+     - The figure is labelled as the transistors' current, and the logic's
+       share comes from the flow's power report as an estimate.
+     - startup bench (label). The flow's power figure is pending with the
+       flow bench.
+   * - S1
+     - A carrier present while the offset search runs is nulled as offset,
+       which leaves the receiver deaf to 20 mV until the next reset.
+     - serious
+     - rf_in is isolated ahead of Cc by a series switch and a shunt to VSS
+       until cal_done (rf_en).
+     - rxsearch: a 300 mV carrier through the search, then the 20 mV
+       pattern, judged by the row decode_after_search_carrier.
+   * - S2
+     - If phase 0 is not the second 1 sample, a weak 1 at the fast corner
+       decodes as 0 at about half of the clock phases.
+     - moderate
+     - Phase 0 is the cycle in which rx_data holds the second 1 sample.
+     - Icarus weak-1 group: carrier onset swept over a clock period in 16
+       steps. The model's random onset per word is pending with the model.
