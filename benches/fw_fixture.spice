@@ -46,7 +46,7 @@ rlevel   src pin 1k
 * the chip's input.
 
 .subckt fw_rf_source rf_in env vss vpeak=10m ctune=5.4p
-bcarrier src   vss V = {vpeak}*v(env, vss)*sin(6.283185307e8*time)
+bcarrier src   vss V = {vpeak}*v(env, vss)*sin(1.256637061e9*time)
 rsource  src   a   50
 lmatch   a     b   100n
 rmatch   b     rf_in 5.03

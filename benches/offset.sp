@@ -19,7 +19,7 @@
 .param vcm       = 0.2
 
 vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse+16u} 6m {t_cal-1u} 0
-+                {t_fine} -0.7m {t_fine+14u} 0.7m
++                {t_fine-1u} 0 {t_fine} -0.7m {t_fine+14u} 0.7m
 +                {t_step} 0.5m {t_step+17.5u} 4.0m)
 
 * ------------------------------------------------------------------------------

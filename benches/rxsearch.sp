@@ -13,7 +13,7 @@
 .param t_pattern = 96.13u
 .param t_lead    = 2u
 .param t_stop    = 134u
-.param vpeak     = 8.7m
+.param vpeak     = 8.16m
 .param ctune     = 5.4p
 
 xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench

@@ -58,10 +58,9 @@ XMs1n  out_n trim1_b  cell1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p 
 XMs1p  out_p trim1    cell1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0n  out_n trim0_b  cell0 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs0p  out_p trim0    cell0 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The search leaves a residual of 0 to -1 code, so the half code sits on the
-* n side until cal_done and then moves to the p side.
-XMscn  out_n ctr_en   cellc vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMscp  out_p ctr_en_b cellc vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* centring cell on the p side during the search, on the n side from cal_done
+XMscn  out_n ctr_en_b cellc vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMscp  out_p ctr_en   cellc vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMstn  out_n thr_en_b cellt vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMstp  out_p thr_en   cellt vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
