@@ -29,9 +29,10 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 * The carrier amplitude is read at Qd's base over the last microsecond of the
 * pattern's last 1.
 
-* Trapezoidal integration, because gear stops with timestep too small at
-* falling clock edges in this circuit.
-.options reltol=1e-4
+* Runs stopped with timestep too small at falling clock edges under either
+* integration method. 0.1 fF on every node (cshunt), internal device nodes
+* included, lets them through.
+.options reltol=1e-4 cshunt=1e-16
 .tran 10n {t_stop} 0 50n
 
 .control

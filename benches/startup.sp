@@ -68,9 +68,10 @@ xlogic core_clk core_rst_n core_thr core_cmp
 * The logic runs as events and draws nothing from vdd, so idd_listen_ua is
 * the current of the transistors alone.
 
-* Trapezoidal integration, because gear stops with timestep too small at
-* falling clock edges in this circuit.
-.options reltol=1e-4
+* Runs stopped with timestep too small at falling clock edges under either
+* integration method. 0.1 fF on every node (cshunt), internal device nodes
+* included, lets them through.
+.options reltol=1e-4 cshunt=1e-16
 .tran 10n 100u 0 50n
 
 .control
