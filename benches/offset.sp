@@ -88,8 +88,8 @@ xlogic core_clk core_rst_n core_thr core_cmp
 * ------------------------------------------------------------------------------
 
 * Runs stopped with timestep too small at falling clock edges under either
-* integration method. 0.1 fF on every node (cshunt), internal device nodes
-* included, lets them through.
+* integration method. 0.1 fF from every node to ground (cshunt) lets them
+* through.
 .options reltol=1e-4 cshunt=1e-16
 .tran 10n {t_stop} 0 50n
 

@@ -30,8 +30,8 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 * pattern's last 1.
 
 * Runs stopped with timestep too small at falling clock edges under either
-* integration method. 0.1 fF on every node (cshunt), internal device nodes
-* included, lets them through.
+* integration method. 0.1 fF from every node to ground (cshunt) lets them
+* through.
 .options reltol=1e-4 cshunt=1e-16
 .tran 10n {t_stop} 0 50n
 
