@@ -29,10 +29,8 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 * The carrier amplitude is read at Qd's base over the last microsecond of the
 * pattern's last 1.
 
-* Runs stopped with timestep too small at falling clock edges under either
-* integration method. 0.1 fF from every node to ground (cshunt) lets them
-* through.
-.options reltol=1e-4 cshunt=1e-16
+* Trapezoidal integration, which takes about a quarter fewer points than gear
+.options reltol=1e-4
 .tran 10n {t_stop} 0 50n
 
 .control

@@ -34,6 +34,8 @@ xbb  vdd 0 det ref ib_bb ib_dac
 
 xcmp vdd 0 out_p out_n core_clk cmp fw_cmp
 
+xdecap vdd 0 fw_decap
+
 xio  vdd 0 clk rst_n thr cmp
 +    trim5 trim4 trim3 trim2 trim1 trim0
 +    trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
@@ -68,10 +70,8 @@ xlogic core_clk core_rst_n core_thr core_cmp
 * The logic runs as events and draws nothing from vdd, so idd_listen_ua is
 * the current of the transistors alone.
 
-* Runs stopped with timestep too small at falling clock edges under either
-* integration method. 0.1 fF from every node to ground (cshunt) lets them
-* through.
-.options reltol=1e-4 cshunt=1e-16
+* Trapezoidal integration, which takes about a quarter fewer points than gear
+.options reltol=1e-4
 .tran 10n 100u 0 50n
 
 .control

@@ -25,6 +25,8 @@ xbb   vdd vss det ref ib_bb ib_dac
 
 xcmp  vdd vss out_p out_n core_clk cmp fw_cmp
 
+xdecap vdd vss fw_decap
+
 xio   vdd vss clk rst_n thr cmp
 +     trim5 trim4 trim3 trim2 trim1 trim0
 +     trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
@@ -41,6 +43,20 @@ cw_det  det   vss 5f
 cw_ref  ref   vss 5f
 
 .ends fw_afe
+
+* ------------------------------------------------------------------------------
+* Supply decoupling
+* ------------------------------------------------------------------------------
+* 20 pF of MIM holds vdd against the comparator's and buffers' clock-edge
+* current through the host's 0.5 Ohm. Without it vdd steps at every edge and
+* the simulator stops at falling edges.
+
+.subckt fw_decap vdd vss
+XCdec1 vdd vss cap_cmim w=58u l=58u
+XCdec2 vdd vss cap_cmim w=58u l=58u
+XCdec3 vdd vss cap_cmim w=58u l=58u
+XCdec4 vdd vss cap_cmim w=58u l=58u
+.ends fw_decap
 
 * ------------------------------------------------------------------------------
 * Standard-cell buffers between the analog blocks and the logic
