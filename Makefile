@@ -7,7 +7,7 @@ BUILD    := build
 
 RTL      := rtl/frowake_cosim.sv rtl/frowake_ctrl.sv
 
-.PHONY: all check logic clean
+.PHONY: all check rx20 logic clean
 
 all: $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc
 
@@ -35,6 +35,16 @@ $(BUILD)/frowake_cosim.inc: $(BUILD)/frowake_cosim.vvp
 
 logic:
 	python3 -m pytest -q tests/test_logic.py
+
+# ------------------------------------------------------------------------------
+# Main job: the 20 mV receiver run at the typical corner
+# ------------------------------------------------------------------------------
+
+RX20_RUN := $(BUILD)/signoff/frowake.sim.rx20/spec/rx20/tt
+
+rx20: all
+	signoff sim signoff/frowake.toml rx20 --corner tt
+	@grep -h "decoded bits" $(RX20_RUN)/post.log
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
