@@ -33,7 +33,43 @@ offset search is not trimmed out as offset.
 
 ## 2. Results
 
-RESULTS
+The results below are schematic figures from the sign-off run of 2026-12-25 on commit
+68d8050 (run A), whose circuits are those of this release. Corners are tt (1.20 V,
+27 C), slow (ss, 1.08 V, -10 C) and fast (ff, 1.32 V, 70 C). Limits are the
+specification's, and rows marked stretch gate nothing.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Bit errors, 20 mV pattern (rx20) | 0 | no figure (see below) | 0 | 0 |
+| Bit errors, 300 mV pattern (rx300) | 0 | 0 | 0 | 0 |
+| Carrier at Qd's base, 20 mV run (mV) | 19 to 21 | 19.94 (stopped run) | 19.95 | 19.91 |
+| Carrier at Qd's base, 300 mV run (mV) | 285 to 315 | 297.9 | 298.2 | 295.9 |
+| Bias output shift, 50 mV at 1 MHz, 100 MHz, 1 GHz, worst (%) | -2 to 2 | -0.054 | -0.099 | -0.046 |
+| Bias output shift, 100 mV, worst (%), stretch | -2 to 2 | -0.216 | -0.555 | -0.181 |
+| Bias input branch shift, 50 mV, worst (%), reported | none | -0.004 | -0.005 | -0.012 |
+| Supply sensitivity, largest S over 1.08 to 1.32 V | 0.3 | 0.095 | 0.107 | 0.081 |
+| Supply sensitivity, worst of 40 mismatch samples | 0.3 | 0.121 | 0.135 | 0.102 |
+| Offset after calibration, worst sample (mV) | 0.5 | 0.275 (17 of 40 samples, see below) | | |
+| Offset before calibration, sigma (mV), reported | none | 0.77 (17 samples) | | |
+| Slicing threshold at the detector output (mV) | | 1.78 to 2.13 (17 samples) | | |
+| Bias settled within 1% (us) | 100 | 11 | 12 | 11 |
+| Calibration finished (us) | 100 | 78 | 78 | 78 |
+| Supply current while listening, transistors only (uA) | 30 | 13.4 | | |
+
+In run A the rx20 deck ran to 134 us, and at tt the simulator stopped with "timestep
+too small" at 128.75 us, after the last pattern bit, so that run gave no bit count. The
+deck now stops at 129.2 us. The rxsearch bench (a 300 mV carrier throughout the offset
+search, then the 20 mV pattern) had not finished in run A when this table was written.
+The CI run prints the figures of both.
+
+Of the 40 offset samples at tt, 23 stopped with "timestep too small" at a clock edge,
+inside the kit's npn13G2 model, and gave no figure, so the offset row is still open.
+The listening current is that of the transistors alone, because the logic runs as
+events and draws nothing from the supply. The logic's share is to come from the flow's
+power report as an estimate. The Icarus bench of the logic (pytest) reports no failure
+and no unknown output after reset, and its search sweep over 641 comparator offsets
+leaves at most 0.50 code. With a 30% heavy MSB the search misses, which stays a listed
+case.
 
 ## 3. Ports
 
@@ -85,4 +121,23 @@ sh .ci/run
 
 ## 6. CPU time
 
-CPUTIME
+Finding R2 of the design review asked for the CPU time of the longest runs. The
+following table gives ngspice's own count of points and analysis time (rusage) for one
+run of each, from run A on this machine (one thread per run).
+
+| Run | Points | CPU time (s) | Budget (Frowake architecture, section 5) |
+|---|---|---|---|
+| rx20, slow corner | 277,440 | 1167 | 150k points, 2 to 8 min |
+| offset, tt sample 1 | 42,379 | 196 | 30k points, 0.5 to 1 min |
+
+Run A of `signoff run` took more than 70 minutes on 8 cores, against the plan's 25
+minutes, because the receiver runs take twice the planned points, the offset samples
+four times the planned CPU time per point, and the rxsearch runs about 45 CPU minutes
+each. CI's wall time is printed by `.ci/run`.
+
+## 7. Open items
+
+Everything of the specification that is not built or not met yet is listed, with its
+reason, in `signoff/pending`, which the tests print. The design review's findings and the
+tests that cover them are in `doc/design_review.rst`, and each design failure met on the
+way has a note in `doc/notes/`.
