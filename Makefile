@@ -7,7 +7,7 @@ BUILD    := build
 
 RTL      := rtl/frowake_cosim.sv rtl/frowake_ctrl.sv
 
-.PHONY: all check rx20 logic clean
+.PHONY: all check rx20 rxsearch logic clean
 
 all: $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc
 
@@ -45,6 +45,13 @@ RX20_RUN := $(BUILD)/signoff/frowake.sim.rx20/spec/rx20/tt
 rx20: all
 	signoff sim signoff/frowake.toml rx20 --corner tt
 	@grep -h "decoded bits" $(RX20_RUN)/post.log
+
+# The 20 mV pattern after a 300 mV carrier throughout the offset search. Each
+# corner takes more than 47 minutes of CPU, so the run stays out of CI.
+rxsearch: all
+	for corner in tt slow fast; do \
+	  signoff sim signoff/frowake.toml rxsearch --corner $$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -7,15 +7,16 @@
 * Timing and carrier
 * ------------------------------------------------------------------------------
 * t_pattern is t_data plus the 1010 preamble. frowake.post reads these lines.
-* The run stops 0.2 us after the last strobe ends at the slow corner, because
-* a run to 134 us stopped with timestep too small at 128.75 us at tt. The last
-* bit's slot is therefore watched for extra strobes only up to t_stop.
+* The run stops 0.2 us after the last strobe rises at the slow corner, because
+* runs to 134 us and to 129.2 us stopped with timestep too small at 128.75 us
+* at tt. The last bit's slot is therefore watched for extra strobes only up
+* to t_stop.
 
 .param t_data    = 80.13u
 .param t_bit     = 4u
 .param t_pattern = 96.13u
 .param t_lead    = 2u
-.param t_stop    = 129.2u
+.param t_stop    = 128.7u
 .param vpeak     = 8.16m
 .param ctune     = 5.4p
 

@@ -89,7 +89,8 @@ pending entry that will carry it.
      - rf_in is isolated ahead of Cc by a series switch and a shunt to VSS
        until cal_done (rf_en).
      - rxsearch: a 300 mV carrier through the search, then the 20 mV
-       pattern, judged by the row decode_after_search_carrier.
+       pattern (make rxsearch). It takes more than 47 minutes of CPU per corner and
+       runs outside CI. No run has finished yet, so the case is pending.
    * - S2
      - If phase 0 is not the second 1 sample, a weak 1 at the fast corner
        decodes as 0 at about half of the clock phases.

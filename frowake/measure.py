@@ -86,18 +86,18 @@ def value_at(time, values, when):
 # Bit recovery
 # ------------------------------------------------------------------------------
 
-def strobed_bits(time, strobe, bit, vdd):
-    """(time, bit) for every rx_strobe pulse, with rx_bit read at the pulse's middle."""
+def strobed_bits(time, strobe, bit, vdd, delay=100e-9):
+    """(time, bit) for every rx_strobe pulse, with rx_bit read delay after the rise.
+
+    rx_bit and rx_strobe change on the same clock edge, so rx_bit is valid
+    from the strobe's rise on.
+    """
     level = vdd / 2
-    rises = rising_edges(time, strobe, level)
-    falls = falling_edges(time, strobe, level)
     result = []
-    for rise in rises:
-        fall = next((edge for edge in falls if edge > rise), None)
-        if fall is None:
-            raise MeasureError(f"strobe rising at {rise:g} s never falls")
-        middle = (rise + fall) / 2
-        result.append((rise, 1 if value_at(time, bit, middle) > level else 0))
+    for rise in rising_edges(time, strobe, level):
+        if rise + delay > time[-1]:
+            raise MeasureError(f"strobe rising at {rise:g} s is too close to the record's end")
+        result.append((rise, 1 if value_at(time, bit, rise + delay) > level else 0))
     return result
 
 

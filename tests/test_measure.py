@@ -98,12 +98,14 @@ def test_missing_and_wrong_bit_both_count():
     assert decoded[2] == "-"
 
 
-def test_bit_read_in_middle_of_strobe():
-    time = [0, 1e-6, 1.001e-6, 1.5e-6, 1.501e-6, 2e-6]
-    strobe = [0, 0, VDD, VDD, 0, 0]
-    bit = [0, 0, 0, VDD, VDD, VDD]
-    # the bit changes after the strobe's middle, so it still reads 0
+def test_bit_read_100_ns_after_strobe_rise():
+    time = [0, 1e-6, 1.001e-6, 1.15e-6, 1.151e-6, 1.5e-6, 1.501e-6, 2e-6]
+    strobe = [0, 0, VDD, VDD, VDD, VDD, 0, 0]
+    bit = [0, 0, 0, 0, VDD, VDD, VDD, VDD]
+    # the bit changes 150 ns after the rise, so it still reads 0
     assert measure.strobed_bits(time, strobe, bit, VDD)[0][1] == 0
+    bit = [VDD, VDD, VDD, VDD, 0, 0, 0, 0]
+    assert measure.strobed_bits(time, strobe, bit, VDD)[0][1] == 1
 
 
 def test_bad_pattern_fails():
@@ -111,9 +113,9 @@ def test_bad_pattern_fails():
         measure.bit_errors([], "10x", START, BIT, LEAD)
 
 
-def test_strobe_that_never_falls_fails():
+def test_strobe_at_record_end_fails():
     with pytest.raises(measure.MeasureError):
-        measure.strobed_bits([0, 1e-6, 2e-6], [0, VDD, VDD], [0, 0, 0], VDD)
+        measure.strobed_bits([0, 1e-6, 1.001e-6, 1.05e-6], [0, 0, VDD, VDD], [0, 0, 0, 0], VDD)
 
 
 # ------------------------------------------------------------------------------

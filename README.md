@@ -56,11 +56,13 @@ specification's, and rows marked stretch gate nothing.
 | Calibration finished (us) | 100 | 78 | 78 | 78 |
 | Supply current while listening, transistors only (uA) | 30 | 13.4 | | |
 
-In run A the rx20 deck ran to 134 us, and at tt the simulator stopped with "timestep
-too small" at 128.75 us, after the last pattern bit, so that run gave no bit count. The
-deck now stops at 129.2 us. The rxsearch bench (a 300 mV carrier throughout the offset
-search, then the 20 mV pattern) had not finished in run A when this table was written.
-The CI run prints the figures of both.
+In run A the rx20 deck ran to 134 us, and at tt the simulator stopped with "timestep too
+small" at 128.75 us, after the last pattern bit, so that run gave no bit count. The same
+stop recurred in a run to 129.2 us, so the deck now stops at 128.7 us, and rx_bit is
+read 100 ns after each strobe rises. The CI run prints its figures. The rxsearch bench
+(a 300 mV carrier throughout the offset search, then the 20 mV pattern) takes more than
+47 minutes of CPU per corner, so it runs outside CI (`make rxsearch`). Its runs in run A
+were stopped unfinished after 52 minutes (47 minutes of CPU), and the case is pending.
 
 Of the 40 offset samples at tt, 23 stopped with "timestep too small" at a clock edge,
 inside the kit's npn13G2 model, and gave no figure, so the offset row is still open.
@@ -130,10 +132,11 @@ run of each, from run A on this machine (one thread per run).
 | rx20, slow corner | 277,440 | 1167 | 150k points, 2 to 8 min |
 | offset, tt sample 1 | 42,379 | 196 | 30k points, 0.5 to 1 min |
 
-Run A of `signoff run` took more than 70 minutes on 8 cores, against the plan's 25
-minutes, because the receiver runs take twice the planned points, the offset samples
-four times the planned CPU time per point, and the rxsearch runs about 45 CPU minutes
-each. CI's wall time is printed by `.ci/run`.
+Run A of `signoff run` had not finished after 83 minutes on 8 cores, when it was
+stopped with rxsearch still running, against the plan's 25 minutes. The receiver runs
+take twice the planned points, the offset samples two to five times the planned CPU
+time per point, and the rxsearch runs more than 47 CPU minutes each. rxsearch has
+since left CI. CI's wall time is printed by `.ci/run`.
 
 ## 7. Open items
 
