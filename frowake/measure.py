@@ -63,10 +63,6 @@ def rising_edges(time, values, level):
     return edges
 
 
-def falling_edges(time, values, level):
-    return rising_edges(time, [-value for value in values], -level)
-
-
 def value_at(time, values, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"time {when:g} outside the record {time[0]:g} to {time[-1]:g}")
