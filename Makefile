@@ -2,14 +2,19 @@
 # Makefile  Frowake build targets
 # ==============================================================================
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 IVERILOG ?= iverilog
 BUILD    := build
 
 RTL      := rtl/frowake_cosim.sv rtl/frowake_ctrl.sv
 
-.PHONY: all check rx20 rxsearch logic clean
+.PHONY: all check rx20 rxsearch logic cpu rules clean
 
-all: $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc
+all: $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc layout
+
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -46,12 +51,59 @@ rx20: all
 	signoff sim signoff/frowake.toml rx20 --corner tt
 	@grep -h "decoded bits" $(RX20_RUN)/post.log
 
-# The 20 mV pattern after a 300 mV carrier throughout the offset search. Each
-# corner takes more than 47 minutes of CPU, so the run stays out of CI.
-rxsearch: all
-	for corner in tt slow fast; do \
-	  signoff sim signoff/frowake.toml rxsearch --corner $$corner || exit 1; \
-	done
+# ------------------------------------------------------------------------------
+# Longer sweeps, outside CI
+# ------------------------------------------------------------------------------
+# Each writes its runs under build/sweeps and its figures to a log there, and
+# doc/verification.rst records them, failures included. A sweep goes on past a
+# failing run and fails at its end.
+
+SWEEPS    := $(BUILD)/sweeps
+JOBS      ?= 4
+SIM       := signoff sim -j $(JOBS)
+CROSSINGS := slow ss_low_hot ff_low_hot ss_bcs ff_wcs
+
+# Carrier sources giving 50, 100 and 200 mV peak at Qd's base
+MID_PEAKS := 20.4m,40.8m,81.6m
+
+# Data start over 8 phases of the 500 ns clock
+PHASES    := 80.13u,80.1925u,80.255u,80.3175u,80.38u,80.4425u,80.505u,80.5675u
+
+.PHONY: sweeps crossings midamp phases offset-corners
+
+sweeps: crossings midamp phases offset-corners rxsearch
+
+crossings: all | $(SWEEPS)
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  $(SIM) sweeps/crossings.toml det sens startup offset --corner $$corner --samples 2 \
+	    --out $(SWEEPS)/crossings-$$corner 2>&1 | tee $(SWEEPS)/crossings-$$corner.log || status=1; \
+	done; \
+	for corner in ss_bcs ff_wcs; do \
+	  $(SIM) sweeps/crossings.toml rx20 rx300 --corner $$corner \
+	    --out $(SWEEPS)/crossings-rx-$$corner 2>&1 | tee $(SWEEPS)/crossings-rx-$$corner.log || status=1; \
+	done; \
+	exit $$status
+
+midamp: all | $(SWEEPS)
+	$(SIM) signoff/frowake.toml rx20 --corner slow --at vpeak=$(MID_PEAKS) \
+	  --out $(SWEEPS)/midamp 2>&1 | tee $(SWEEPS)/midamp.log
+
+phases: all | $(SWEEPS)
+	$(SIM) signoff/frowake.toml rx300 --corner slow --at t_data=$(PHASES) \
+	  --out $(SWEEPS)/phases 2>&1 | tee $(SWEEPS)/phases.log
+
+offset-corners: all | $(SWEEPS)
+	$(SIM) signoff/frowake.toml offset --corner slow,fast \
+	  --out $(SWEEPS)/offset-corners 2>&1 | tee $(SWEEPS)/offset-corners.log
+
+# The 20 mV pattern after a 300 mV carrier throughout the offset search
+rxsearch: all | $(SWEEPS)
+	$(SIM) signoff/frowake.toml rxsearch --corner tt,slow,fast \
+	  --out $(SWEEPS)/rxsearch 2>&1 | tee $(SWEEPS)/rxsearch.log
+
+$(SWEEPS):
+	mkdir -p $@
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -67,6 +119,13 @@ check: all
 	@echo "make: open items in signoff/pending"
 	@cat signoff/pending
 	python3 -m pytest -q tests
+
+cpu:
+	python3 -m frowake.cpu $(BUILD)/signoff
+
+# Own measure of LU.b and the wide-metal spacing rules on the drawn bias cell
+rules: layout
+	$(PYTHON_EXE) -m frowake.layout_rules $(LAYOUT_BUILD)/fw_bias.gds --cell fw_bias
 
 $(BUILD):
 	mkdir -p $@

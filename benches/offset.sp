@@ -6,21 +6,27 @@
 * ------------------------------------------------------------------------------
 * Timing and input ramps
 * ------------------------------------------------------------------------------
-* det - ref is ramped three times: coarse while the logic is held in reset,
-* fine after cal_done, and again with thr high for the slicing threshold.
-* frowake.post reads the window lines below.
+* det - ref is ramped coarsely during the logic's bias wait, held at zero for
+* the search, ramped finely up and then down after cal_done, and ramped again
+* with thr high for the slicing threshold. The offset is the mean of the up
+* and down flips, which cancels the lag of the filters and any memory of the
+* comparator. frowake.post reads the window lines below.
 
-.param t_coarse  = 12u
-.param t_cal     = 30.25u
-.param t_fine    = 98u
-.param t_thr     = 113.25u
-.param t_step    = 116u
-.param t_stop    = 134u
-.param vcm       = 0.2
+.param t_release    = 12.25u
+.param t_coarse     = 14u
+.param t_coarse_end = 30u
+.param t_fine       = 81u
+.param t_fine_top   = 95u
+.param t_fine_end   = 109u
+.param t_thr        = 109.25u
+.param t_step       = 111u
+.param t_step_end   = 126u
+.param t_stop       = 126.5u
+.param vcm          = 0.2
 
-vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse+16u} 6m {t_cal-1u} 0
-+                {t_fine-1u} 0 {t_fine} -0.7m {t_fine+14u} 0.7m
-+                {t_step} 0.5m {t_step+17.5u} 4.0m)
+vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse_end} 6m {t_coarse_end+1u} 0
++                {t_fine-1u} 0 {t_fine} -0.7m {t_fine_top} 0.7m {t_fine_end} -0.7m
++                {t_step} 0.8m {t_step_end} 3.8m)
 
 * ------------------------------------------------------------------------------
 * Host and detector outputs
@@ -31,7 +37,7 @@ vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse+16u} 6m {t_cal-1u} 0
 xsupply vdd   0 fw_host_supply
 xref    iref  0 fw_host_reference
 xclock  clk   0 fw_host_clock t_start=10u
-xreset  rst_n 0 fw_host_level t_on={t_cal}
+xreset  rst_n 0 fw_host_level t_on={t_release}
 xthr    thr   0 fw_host_level t_on={t_thr}
 
 bdet    det_src 0 V = {vcm} + v(ramp)/2
@@ -46,31 +52,20 @@ rfref   emit_r  ref    159k
 cfref   ref     0      1p
 
 * ------------------------------------------------------------------------------
-* Bias, baseband, comparator and buffers
+* Bias and slicer
 * ------------------------------------------------------------------------------
 
 xbias vdd 0 iref ib_det ib_vb ib_bb ib_dac fw_bias
 vdet_load ib_det 0 0
 vvb_load  ib_vb  0 0
 
-xbb  vdd 0 det ref ib_bb ib_dac
-+    trim5 trim4 trim3 trim2 trim1 trim0
-+    trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
-+    ctr_en ctr_en_b thr_en thr_en_b out_p out_n fw_bb
-
-xcmp vdd 0 out_p out_n core_clk cmp fw_cmp
-
-xdecap vdd 0 fw_decap
-
-xio  vdd 0 clk rst_n thr cmp
-+    trim5 trim4 trim3 trim2 trim1 trim0
-+    trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
-+    ctr_en ctr_en_b thr_en thr_en_b rf_en rf_en_b
-+    rx_data rx_bit rx_strobe cal_done
-+    core_clk core_rst_n core_thr core_cmp
-+    core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
-+    core_ctr_en core_thr_en core_rf_en core_cal_done
-+    core_rx_data core_rx_bit core_rx_strobe fw_io
+xslicer vdd 0 det ref ib_bb ib_dac clk rst_n thr
++       rf_en rf_en_b rx_data rx_bit rx_strobe cal_done
++       trim5 trim4 trim3 trim2 trim1 trim0
++       core_clk core_rst_n core_thr core_cmp
++       core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
++       core_ctr_en core_thr_en core_rf_en core_cal_done
++       core_rx_data core_rx_bit core_rx_strobe fw_slicer
 
 * ------------------------------------------------------------------------------
 * Logic, co-simulated
@@ -94,6 +89,9 @@ xlogic core_clk core_rst_n core_thr core_cmp
 .tran 10n {t_stop} 0 50n
 
 .control
+* XSPICE lowers trtol to 1 for the whole circuit once A devices are present.
+* ngspice's default of 7 is restored, which every other bench also runs with.
+set xtrtol=7
 save v(ramp) v(core_clk) v(core_cmp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 set wr_singlescale
 set wr_vecnames

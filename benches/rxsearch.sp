@@ -6,11 +6,10 @@
 * ------------------------------------------------------------------------------
 * Timing and carrier
 * ------------------------------------------------------------------------------
-* t_pattern is t_data plus the 1010 preamble. frowake.post reads these lines.
+* The pattern follows the 1010 preamble. frowake.post reads these lines.
 
 .param t_data    = 80.13u
 .param t_bit     = 4u
-.param t_pattern = 96.13u
 .param t_lead    = 2u
 .param t_stop    = 134u
 .param vpeak     = 8.16m
@@ -34,15 +33,18 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 .tran 10n {t_stop} 0 50n
 
 .control
-save v(rx_strobe) v(rx_bit) v(cal_done) v(xbench.xafe.xdet.base_d)
+* XSPICE lowers trtol to 1 for the whole circuit once A devices are present.
+* ngspice's default of 7 is restored, which every other bench also runs with.
+set xtrtol=7
+save v(rx_strobe) v(rx_bit) v(cal_done) v(xbench.xafe.xcore.xdet.base_d)
 set wr_singlescale
 set wr_vecnames
 run
 rusage time totiter
 wrdata rx.txt v(rx_strobe) v(rx_bit)
 meas tran cal_done_s when v(cal_done)=0.54 rise=1
-meas tran base_max max v(xbench.xafe.xdet.base_d) from=123.13u to=124.13u
-meas tran base_min min v(xbench.xafe.xdet.base_d) from=123.13u to=124.13u
+meas tran base_max max v(xbench.xafe.xcore.xdet.base_d) from=123.13u to=124.13u
+meas tran base_min min v(xbench.xafe.xcore.xdet.base_d) from=123.13u to=124.13u
 let cal_done_us = 1e6*cal_done_s
 let det_peak_mv = 500*(base_max - base_min)
 print cal_done_us det_peak_mv

@@ -1,6 +1,8 @@
 * sens  Bias supply sensitivity over the supply range
 
 .include fw_fixture.spice
+.include ../cells/fw_det.spice
+.include ../cells/fw_bb.spice
 
 vsupply src 0 {vdd}
 rsupply src vdd 0.5
@@ -19,6 +21,7 @@ xloads  vdd 0 ib_det ib_vb ib_bb ib_dac fw_bias_loads
 set wr_singlescale
 set wr_vecnames
 run
+rusage time totiter
 wrdata sens.txt v(vdd) i(vib_det) i(vib_vb) i(vib_bb)
 .endc
 .end

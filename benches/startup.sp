@@ -16,7 +16,7 @@ xthr    thr   0 fw_host_level t_on=10u
 xsource rf_in 0 0 fw_rf_source
 
 * ------------------------------------------------------------------------------
-* Blocks as in fw_afe, with ammeters on the bias outputs
+* fw_afe with ammeters on the bias outputs
 * ------------------------------------------------------------------------------
 
 xbias vdd 0 iref bias_det bias_vb bias_bb bias_dac fw_bias
@@ -25,26 +25,12 @@ vib_vb  bias_vb  ib_vb  0
 vib_bb  bias_bb  ib_bb  0
 vib_dac ib_dac   bias_dac 0
 
-xdet vdd 0 rf_in rf_en rf_en_b ib_det ib_vb det ref fw_det
-
-xbb  vdd 0 det ref ib_bb ib_dac
-+    trim5 trim4 trim3 trim2 trim1 trim0
-+    trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
-+    ctr_en ctr_en_b thr_en thr_en_b out_p out_n fw_bb
-
-xcmp vdd 0 out_p out_n core_clk cmp fw_cmp
-
-xdecap vdd 0 fw_decap
-
-xio  vdd 0 clk rst_n thr cmp
-+    trim5 trim4 trim3 trim2 trim1 trim0
-+    trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
-+    ctr_en ctr_en_b thr_en thr_en_b rf_en rf_en_b
-+    rx_data rx_bit rx_strobe cal_done
-+    core_clk core_rst_n core_thr core_cmp
-+    core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
-+    core_ctr_en core_thr_en core_rf_en core_cal_done
-+    core_rx_data core_rx_bit core_rx_strobe fw_io
+xcore vdd 0 rf_in ib_det ib_vb ib_bb ib_dac clk rst_n thr
++     rx_data rx_bit rx_strobe cal_done trim5 trim4 trim3 trim2 trim1 trim0
++     core_clk core_rst_n core_thr core_cmp
++     core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
++     core_ctr_en core_thr_en core_rf_en core_cal_done
++     core_rx_data core_rx_bit core_rx_strobe fw_core
 
 cload_data   rx_data   0 10f
 cload_bit    rx_bit    0 10f
@@ -75,6 +61,9 @@ xlogic core_clk core_rst_n core_thr core_cmp
 .tran 10n 100u 0 50n
 
 .control
+* XSPICE lowers trtol to 1 for the whole circuit once A devices are present.
+* ngspice's default of 7 is restored, which every other bench also runs with.
+set xtrtol=7
 save i(vidd) i(vib_det) i(vib_vb) i(vib_bb) i(vib_dac) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 set wr_singlescale
 set wr_vecnames

@@ -16,33 +16,79 @@
 
 xbias vdd vss iref ib_det ib_vb ib_bb ib_dac fw_bias
 
-xdet  vdd vss rf_in rf_en rf_en_b ib_det ib_vb det ref fw_det
-
-xbb   vdd vss det ref ib_bb ib_dac
-+     trim5 trim4 trim3 trim2 trim1 trim0
-+     trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
-+     ctr_en ctr_en_b thr_en thr_en_b out_p out_n fw_bb
-
-xcmp  vdd vss out_p out_n core_clk cmp fw_cmp
-
-xdecap vdd vss fw_decap
-
-xio   vdd vss clk rst_n thr cmp
-+     trim5 trim4 trim3 trim2 trim1 trim0
-+     trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
-+     ctr_en ctr_en_b thr_en thr_en_b rf_en rf_en_b
-+     rx_data rx_bit rx_strobe cal_done
+xcore vdd vss rf_in ib_det ib_vb ib_bb ib_dac clk rst_n thr
++     rx_data rx_bit rx_strobe cal_done trim5 trim4 trim3 trim2 trim1 trim0
 +     core_clk core_rst_n core_thr core_cmp
 +     core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
 +     core_ctr_en core_thr_en core_rf_en core_cal_done
-+     core_rx_data core_rx_bit core_rx_strobe fw_io
++     core_rx_data core_rx_bit core_rx_strobe fw_core
+
+.ends fw_afe
+
+* ------------------------------------------------------------------------------
+* Everything but the bias
+* ------------------------------------------------------------------------------
+* The bias outputs are pins, so that the startup bench can put ammeters in
+* them and still use this wiring.
+
+.subckt fw_core vdd vss rf_in ib_det ib_vb ib_bb ib_dac clk rst_n thr
++ rx_data rx_bit rx_strobe cal_done trim5 trim4 trim3 trim2 trim1 trim0
++ core_clk core_rst_n core_thr core_cmp
++ core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
++ core_ctr_en core_thr_en core_rf_en core_cal_done
++ core_rx_data core_rx_bit core_rx_strobe
+
+xdet    vdd vss rf_in rf_en rf_en_b ib_det ib_vb det ref fw_det
+
+xslicer vdd vss det ref ib_bb ib_dac clk rst_n thr
++       rf_en rf_en_b rx_data rx_bit rx_strobe cal_done
++       trim5 trim4 trim3 trim2 trim1 trim0
++       core_clk core_rst_n core_thr core_cmp
++       core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
++       core_ctr_en core_thr_en core_rf_en core_cal_done
++       core_rx_data core_rx_bit core_rx_strobe fw_slicer
+
+.ends fw_core
+
+* ------------------------------------------------------------------------------
+* Baseband, comparator, decoupling and buffers
+* ------------------------------------------------------------------------------
+* The offset bench drives det and ref from sources, so the detector stays
+* outside this level.
+
+.subckt fw_slicer vdd vss det ref ib_bb ib_dac clk rst_n thr
++ rf_en rf_en_b rx_data rx_bit rx_strobe cal_done
++ trim5 trim4 trim3 trim2 trim1 trim0
++ core_clk core_rst_n core_thr core_cmp
++ core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
++ core_ctr_en core_thr_en core_rf_en core_cal_done
++ core_rx_data core_rx_bit core_rx_strobe
+
+xbb    vdd vss det ref ib_bb ib_dac
++      trim5 trim4 trim3 trim2 trim1 trim0
++      trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
++      ctr_en ctr_en_b thr_en thr_en_b out_p out_n fw_bb
+
+xcmp   vdd vss out_p out_n core_clk cmp fw_cmp
+
+xdecap vdd vss fw_decap
+
+xio    vdd vss clk rst_n thr cmp
++      trim5 trim4 trim3 trim2 trim1 trim0
++      trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
++      ctr_en ctr_en_b thr_en thr_en_b rf_en rf_en_b
++      rx_data rx_bit rx_strobe cal_done
++      core_clk core_rst_n core_thr core_cmp
++      core_trim5 core_trim4 core_trim3 core_trim2 core_trim1 core_trim0
++      core_ctr_en core_thr_en core_rf_en core_cal_done
++      core_rx_data core_rx_bit core_rx_strobe fw_io
 
 cw_outp out_p vss 5f
 cw_outn out_n vss 5f
 cw_det  det   vss 5f
 cw_ref  ref   vss 5f
 
-.ends fw_afe
+.ends fw_slicer
 
 * ------------------------------------------------------------------------------
 * Supply decoupling

@@ -17,6 +17,10 @@ XMin2   x        iref     vdd  vdd  sg13_lv_pmos w=8u  l=4u ng=1 as=2.72p ad=2.7
 * 1:2 copy for the dac sink
 XMdac   dac_gate iref     vdd  vdd  sg13_lv_pmos w=8u  l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* layout dummies at the row ends, every terminal on vdd
+XMrdum1 vdd      vdd      vdd  vdd  sg13_lv_pmos w=8u  l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMrdum2 vdd      vdd      vdd  vdd  sg13_lv_pmos w=8u  l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
 * bottom plates on vdd so their substrate load stays off the gate
 XCref1  iref     vdd      cap_cmim w=33u l=33u
 XCref2  iref     vdd      cap_cmim w=33u l=33u
@@ -69,6 +73,10 @@ XR2_10  r2_09    r2_10    vss  rppd w=1u l=7.5u
 XR2_11  r2_10    r2_11    vss  rppd w=1u l=7.5u
 XR2_12  r2_11    vss      vss  rppd w=1u l=7.5u
 
+* layout dummies at the array ends, both ends on vss
+XRdum1  vss      vss      vss  rppd w=1u l=7.5u
+XRdum2  vss      vss      vss  rppd w=1u l=7.5u
+
 XCx     x        vss      cap_cmim w=26u l=26u
 XCy     y        vss      cap_cmim w=20u l=20u
 
@@ -86,6 +94,12 @@ XMbb2   ib_bb    mirror   vdd  vdd  sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.0
 XMbb3   ib_bb    mirror   vdd  vdd  sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XMbb4   ib_bb    mirror   vdd  vdd  sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
+* layout dummies at the ends of both output rows, every terminal on vdd
+XModum1 vdd      vdd      vdd  vdd  sg13_lv_pmos w=2u  l=4u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XModum2 vdd      vdd      vdd  vdd  sg13_lv_pmos w=2u  l=4u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XModum3 vdd      vdd      vdd  vdd  sg13_lv_pmos w=2u  l=4u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XModum4 vdd      vdd      vdd  vdd  sg13_lv_pmos w=2u  l=4u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+
 XCmirror mirror   vdd      cap_cmim w=26u l=26u
 
 * ------------------------------------------------------------------------------
@@ -94,14 +108,8 @@ XCmirror mirror   vdd      cap_cmim w=26u l=26u
 XMndio  dac_gate dac_gate vss  vss  sg13_lv_nmos w=4u  l=20u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XMnout  ib_dac   dac_gate vss  vss  sg13_lv_nmos w=4u  l=20u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-Cwiref      iref     vss  5f
-Cwx         x        vss  3f
-Cwy         y        vss  3f
-Cwemitter   emitter  vss  3f
-Cwmirror    mirror   vss  5f
-Cwdac_gate  dac_gate vss  2f
+* layout dummies at the row ends, every terminal on vss
+XMndum1 vss      vss      vss  vss  sg13_lv_nmos w=2u  l=20u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMndum2 vss      vss      vss  vss  sg13_lv_nmos w=2u  l=20u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 .ends fw_bias

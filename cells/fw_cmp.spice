@@ -7,8 +7,11 @@
 * ------------------------------------------------------------------------------
 * Clock inverter
 * ------------------------------------------------------------------------------
-XMckn  clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMckp  clk_b clk vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* Long devices slow clk_b to about a nanosecond, which is ample at 2 MHz. With
+* minimum length it switched in 75 ps and the transient stopped at falling
+* clock edges (timestep too small).
+XMckn  clk_b clk vss vss sg13_lv_nmos w=0.5u l=1u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMckp  clk_b clk vdd vdd sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Tail and input pair
@@ -29,10 +32,12 @@ XMsgn  set   rst   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  
 * ------------------------------------------------------------------------------
 * Reset
 * ------------------------------------------------------------------------------
-XMrdp  dp    clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrdn  dn    clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrr   rst   clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrs   set   clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Long reset switches: the latch has 250 ns to reset, and a slow reset kicks
+* the baseband outputs less
+XMrdp  dp    clk_b vss vss sg13_lv_nmos w=0.3u l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrdn  dn    clk_b vss vss sg13_lv_nmos w=0.3u l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrr   rst   clk_b vss vss sg13_lv_nmos w=0.3u l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrs   set   clk_b vss vss sg13_lv_nmos w=0.3u l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Output buffers

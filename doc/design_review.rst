@@ -9,7 +9,9 @@ Frowake design review
 -----------
 
 The plan was reviewed before design work by reviewers who read only the
-requirements and the plan. A second review of the plan added cases S1 and S2.
+requirements and the plan. A second review of the plan added cases S1 and S2,
+and a review of the first cut, by reading its netlists, decks and a CI run,
+added F1 to F5.
 Each finding is listed below with its failing case, its severity, the fix and
 the test or run that covers it. A finding whose part is not built yet names the
 pending entry that will carry it.
@@ -32,9 +34,10 @@ pending entry that will carry it.
        majority of phases 4 to 6 and the strobe is at phase 6. The sinks are
        1.0 uA with Ce + Cf of 1.5 pF.
      - decode_300mv at three corners. Icarus recovery group: a 1 of 6.4 us, a
-       lone 0 of 1.55 us and a 00 of 5.6 us at all 8 clock alignments. The
-       rx300 sweep of the data start over 8 clock phases and the 100 mV decode
-       are not run yet (pending).
+       lone 0 of 1.55 us and a 00 of 5.6 us at all 8 clock alignments. Outside
+       CI: rx300 with the data start over 8 clock phases at slow (make phases)
+       and decoding at 50, 100 and 200 mV at slow (make midamp), recorded in
+       doc/verification.rst.
    * - R2
      - rx20 at the slow corner with a step limit tied to the carrier needs
        about 650k points and reaches the 30-minute time-out, and CI exceeds
@@ -42,8 +45,9 @@ pending entry that will carry it.
      - serious
      - The carrier is exactly zero outside the 1 bits, each DAC cell is one
        kit device, the offset ramps are short.
-     - rusage of one rx20 run at slow and one offset sample, in the README's
-       CPU table with CI's wall time.
+     - .ci/run prints the ngspice CPU time of every bench, summed from
+       rusage, with CI's wall time. The README's CPU table gives points and
+       CPU seconds of each bench's longest run.
    * - R3
      - The search ends 0 to 1 code from the null, so the residual offset
        nearly fills the 0.5 mV limit.
@@ -60,16 +64,17 @@ pending entry that will carry it.
        when a bias output ends more than 30% from its corner value or the
        search ends on a rail code.
      - Measurement tests with a flat zero trace, a trace at 10% and the rail
-       codes. The planted open mirror gate is pending with the planted faults.
+       codes. The planted fault reference_gate_open (the reference diode
+       drawn without its gate strap) must fail startup_bias.
    * - R5
      - Supply ripple at 1 GHz reaches Q2's Vbe through its collector-base
        capacitance and rectifies to +1% at 50 mV and +4% at 100 mV.
      - moderate
      - Node Y carries 0.6 pF of MIM to VSS, and the input and output branches
        are reported apart.
-     - psr at 50 and 100 mV on the schematic, printing core_shift_pct,
-       in_shift_pct and out_shift_pct. The extracted run is pending with the
-       fw_bias layout.
+     - supply_injection and its 100 mV stretch row on the extracted fw_bias
+       at three corners, printing core_shift_pct, in_shift_pct and
+       out_shift_pct.
    * - R6
      - A gains-only model cannot follow the clipped baseband at 300 mV.
      - moderate
@@ -89,8 +94,8 @@ pending entry that will carry it.
      - rf_in is isolated ahead of Cc by a series switch and a shunt to VSS
        until cal_done (rf_en).
      - rxsearch: a 300 mV carrier through the search, then the 20 mV
-       pattern (make rxsearch). It takes more than 47 minutes of CPU per corner and
-       runs outside CI. No run has finished yet, so the case is pending.
+       pattern, at three corners outside CI (make rxsearch), recorded in
+       doc/verification.rst.
    * - S2
      - If phase 0 is not the second 1 sample, a weak 1 at the fast corner
        decodes as 0 at about half of the clock phases.
@@ -98,3 +103,41 @@ pending entry that will carry it.
      - Phase 0 is the cycle in which rx_data holds the second 1 sample.
      - Icarus weak-1 group: carrier onset swept over a clock period in 16
        steps. The model's random onset per word is pending with the model.
+   * - F1
+     - 23 of 40 offset samples, and rx300 at a crossing, stop with timestep too
+       small at clock edges, so the offset row has no figure.
+     - serious
+     - The comparator's clock inverter is drawn at L = 1 um and its reset
+       switches at L = 0.5 um, which slows clk_b from 75 ps to 1.3 ns. The
+       extracted fw_bias has its floating resistor bodies folded onto the
+       resistor ends.
+     - offset_trimmed over 40 samples and every CI run finishing. The
+       crossings and the other sweeps finish (doc/verification.rst).
+   * - F2
+     - rx20 ended at 128.7 us only to miss such a stop.
+     - moderate
+     - rx20 ends at 134 us like rx300.
+     - decode_tt and decode_20mv.
+   * - F3
+     - The offset and startup decks rebuild fw_afe's wiring by hand.
+     - moderate
+     - fw_afe holds fw_bias and fw_core, and fw_core holds fw_det and
+       fw_slicer. The startup deck places fw_core behind ammeters on the bias
+       outputs, and the offset deck places fw_slicer.
+     - Every clocked bench.
+   * - F4
+     - CI took 152 CPU-minutes with no layout, model or fault yet, against a
+       later machine of 2 cores.
+     - moderate
+     - The clocked benches keep ngspice's default trtol of 7, which XSPICE
+       had lowered to 1, and the offset run is shorter.
+     - .ci/run prints the CPU-minutes of each bench and CI's wall time
+       (budget 30 minutes on 8 cores and 200 CPU-minutes).
+   * - F5
+     - The 17 offset samples that finished were all positive (mean
+       +0.15 mV).
+     - moderate
+     - The offset is the mean of the turning points on a rising and a
+       falling ramp.
+     - offset_trimmed, and the offset sign over 40 samples in
+       doc/verification.rst.

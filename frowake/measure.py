@@ -139,6 +139,31 @@ def average(time, values, start, stop):
     return total / (stop - start)
 
 
+def peak_to_peak(time, values, start, stop):
+    """Largest minus smallest sample from start to stop."""
+    inside = [value for when, value in zip(time, values) if start <= when <= stop]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two samples from {start:g} to {stop:g} s")
+    return max(inside) - min(inside)
+
+
+def fall_time(time, values, start, stop, level):
+    """Time from start until values fall below level for good, within start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record")
+    final = value_at(time, values, stop)
+    if final >= level:
+        raise MeasureError(f"trace is at {final:.4g} at {stop:g} s, not below {level:.4g}")
+    last_cross = start
+    for index in range(1, len(time)):
+        if time[index] <= start or time[index - 1] >= stop:
+            continue
+        if values[index - 1] >= level > values[index]:
+            fraction = (values[index - 1] - level) / (values[index - 1] - values[index])
+            last_cross = time[index - 1] + fraction * (time[index] - time[index - 1])
+    return last_cross - start
+
+
 def shift_pct(time, values, quiet, disturbed):
     """Percent change of the average over the disturbed window against the quiet one."""
     reference = average(time, values, *quiet)
@@ -186,20 +211,23 @@ def decisions(time, clock, output, vdd, delay):
     return result
 
 
-def flip_point(choices, time, ramp, start, stop):
-    """Ramp value where decisions in a rising ramp window turn from 0 to 1.
+def flip_point(choices, time, ramp, start, stop, rising=True):
+    """Ramp value where decisions in a ramp window turn over.
 
-    The value is the mean of the ramp at the last 0 and the first 1 after it.
+    On a rising ramp the decisions turn from 0 to 1, on a falling one from 1
+    to 0. The value is the mean of the ramp at the last decision before the
+    turn and the first one after it.
     """
+    before, after = (0, 1) if rising else (1, 0)
     inside = [(edge, bit) for edge, bit in choices if start <= edge <= stop]
     if len(inside) < 2:
         raise MeasureError(f"fewer than two decisions from {start:g} to {stop:g} s")
-    if inside[0][1] == 1:
-        raise MeasureError(f"comparator already reads 1 at the window start {start:g} s")
+    if inside[0][1] != before:
+        raise MeasureError(f"comparator already reads {after} at the window start {start:g} s")
     for (edge0, bit0), (edge1, bit1) in zip(inside, inside[1:]):
-        if bit0 == 0 and bit1 == 1:
+        if bit0 == before and bit1 == after:
             return (value_at(time, ramp, edge0) + value_at(time, ramp, edge1)) / 2
-    raise MeasureError(f"comparator never turns to 1 from {start:g} to {stop:g} s")
+    raise MeasureError(f"comparator never turns to {after} from {start:g} to {stop:g} s")
 
 
 # ------------------------------------------------------------------------------

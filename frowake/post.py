@@ -77,6 +77,9 @@ def supply():
 # Receiver benches
 # ------------------------------------------------------------------------------
 
+PREAMBLE_BITS = 4
+
+
 def deck_params():
     return read_params(os.path.join(run_folder(), "run.sp"))
 
@@ -87,8 +90,9 @@ def receiver(args):
     time = columns[next(iter(columns))]
     strobes = measure.strobed_bits(time, measure.column(columns, "rx_strobe"),
                                    measure.column(columns, "rx_bit"), supply())
-    errors, received, decoded = measure.bit_errors(
-        strobes, args.pattern, need(params, "t_pattern"), need(params, "t_bit"), need(params, "t_lead"))
+    bit = need(params, "t_bit")
+    first = need(params, "t_data") + PREAMBLE_BITS * bit
+    errors, received, decoded = measure.bit_errors(strobes, args.pattern, first, bit, need(params, "t_lead"))
     print(f"decoded bits: {' '.join(decoded)} (sent {' '.join(args.pattern)})")
     print(f"bit_errors = {errors}")
     print(f"bits_received = {received}")
@@ -158,26 +162,65 @@ def offset(args):
                                 measure.column(columns, "core_cmp"), vdd, DECISION_DELAY)
 
     windows = {
-        "offset_pre_mv":  (need(params, "t_coarse"), need(params, "t_coarse") + 16e-6),
-        "offset_post_mv": (need(params, "t_fine"), need(params, "t_fine") + 14e-6),
-        "threshold_flip": (need(params, "t_step"), need(params, "t_step") + 17.5e-6),
+        "offset_pre_mv":  ("t_coarse", "t_coarse_end", True),
+        "offset_up_mv":   ("t_fine", "t_fine_top", True),
+        "offset_down_mv": ("t_fine_top", "t_fine_end", False),
+        "threshold_flip": ("t_step", "t_step_end", True),
     }
     flips = {}
-    for name, (start, stop) in windows.items():
+    for name, (start, stop, rising) in windows.items():
         try:
-            flips[name] = 1e3 * measure.flip_point(choices, time, ramp, start, stop)
+            flips[name] = 1e3 * measure.flip_point(choices, time, ramp, need(params, start),
+                                                   need(params, stop), rising)
         except measure.MeasureError as error:
             print(f"{name} fails because {error}")
 
     levels = [measure.column(columns, f"trim{bit}")[-1] for bit in range(5, -1, -1)]
     print(f"trim_code = {measure.trim_code(levels, vdd)}")
     print(f"offset_pre_mv = {flips.get('offset_pre_mv', FAILED_MV):.4f}")
-    post = flips.get("offset_post_mv")
-    print(f"offset_post_mv = {FAILED_MV if post is None else abs(post):.4f}")
-    if post is not None and "threshold_flip" in flips:
-        print(f"threshold_mv = {flips['threshold_flip'] - post:.4f}")
+
+    # The up and down flips straddle the offset by the filters' lag and the
+    # comparator's memory, so their mean is the offset.
+    up, down = flips.get("offset_up_mv"), flips.get("offset_down_mv")
+    if up is None or down is None:
+        print(f"offset_post_mv = {FAILED_MV}")
+        print(f"threshold_mv = {FAILED_MV}")
+        return
+    print(f"offset_up_mv = {up:.4f}")
+    print(f"offset_down_mv = {down:.4f}")
+    print(f"offset_signed_mv = {(up + down) / 2:.4f}")
+    print(f"offset_post_mv = {abs(up + down) / 2:.4f}")
+    if "threshold_flip" in flips:
+        print(f"threshold_mv = {flips['threshold_flip'] - up:.4f}")
     else:
         print(f"threshold_mv = {FAILED_MV}")
+
+
+# ------------------------------------------------------------------------------
+# Detector bench
+# ------------------------------------------------------------------------------
+
+def detector(args):
+    params = deck_params()
+    columns = measure.read_wrdata(os.path.join(run_folder(), args.waves))
+    time = columns[next(iter(columns))]
+    difference = [a - b for a, b in zip(measure.column(columns, "det"), measure.column(columns, "ref"))]
+    base = measure.column(columns, "xdet.base_d")
+    burst = need(params, "t_burst")
+    quiet = need(params, "t_strong") - 1e-6
+
+    rest = measure.average(time, difference, quiet, quiet + 0.5e-6)
+    for name, start in (("weak", need(params, "t_weak")), ("strong", need(params, "t_strong"))):
+        end = start + burst
+        level = measure.average(time, difference, end - 0.5e-6, end)
+        swing = measure.peak_to_peak(time, base, end - 1e-6, end)
+        print(f"det_{name}_mv = {1e3 * (level - rest):.4f}")
+        print(f"carrier_{name}_mv = {500 * swing:.2f}")
+
+    # The strong burst's discharge, which times a lone 0 after a strong 1
+    end = need(params, "t_strong") + burst
+    fall = measure.fall_time(time, difference, end, need(params, "t_weak"), rest + 1e-3)
+    print(f"fall_strong_us = {1e6 * fall:.3f}")
 
 
 # ------------------------------------------------------------------------------
@@ -233,6 +276,9 @@ def main(argv=None):
     trims = commands.add_parser("offset")
     trims.add_argument("--waves", default="offset.txt")
     trims.set_defaults(run=offset)
+    det = commands.add_parser("det")
+    det.add_argument("--waves", default="det.txt")
+    det.set_defaults(run=detector)
     psr = commands.add_parser("psr")
     psr.add_argument("--waves", default="psr.txt")
     psr.set_defaults(run=ripple)

@@ -237,7 +237,7 @@ def test_receiver_command_end_to_end(tmp_path, monkeypatch, capsys):
     time, strobe, bit = strobe_trace(ideal_strobes("1010" + PATTERN, START - 4 * BIT, 3.5e-6), START + 12 * BIT)
     write_wrdata(tmp_path / "rx.txt", ["time", "v(rx_strobe)", "v(rx_bit)"], [time, strobe, bit])
     deck = tmp_path / "run.sp"
-    deck.write_text(f"* rx\n.param t_pattern = {START * 1e6}u\n.param t_bit = 4u t_lead=2u\n")
+    deck.write_text(f"* rx\n.param t_data = {START * 1e6 - 16}u\n.param t_bit = 4u t_lead=2u\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["rx", "--pattern", PATTERN, "--waves", "rx.txt"]) == 0
@@ -247,7 +247,7 @@ def test_receiver_command_end_to_end(tmp_path, monkeypatch, capsys):
 
 
 def test_receiver_command_without_waves_fails(tmp_path, monkeypatch):
-    (tmp_path / "run.sp").write_text(".param t_pattern=96u t_bit=4u t_lead=2u\n")
+    (tmp_path / "run.sp").write_text(".param t_data=80u t_bit=4u t_lead=2u\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["rx", "--pattern", PATTERN]) == 1
@@ -329,17 +329,20 @@ def test_sensitivity_of_dead_output_fails():
 # Comparator decisions and flip points
 # ------------------------------------------------------------------------------
 
-def decision_record(flip_at):
-    """Clock of 500 ns from 0, a ramp of 1 mV per us, and an output that is 1 above flip_at."""
+def decision_record(flip_at, slope=1e3):
+    """Clock of 500 ns from 0, a ramp of slope V/s from -5 mV (or +5 mV when
+    falling), and an output that is 1 wherever the ramp at the last rising
+    edge lies above flip_at."""
+    start = -5e-3 if slope > 0 else 5e-3
     time, clock, output, ramp = [], [], [], []
     step = 10e-9
     for index in range(2001):
         when = index * step
         time.append(when)
         clock.append(1.2 if (when % 500e-9) >= 250e-9 else 0.0)
-        ramp.append(-5e-3 + 1e3 * when)
+        ramp.append(start + slope * when)
         last_edge = when - ((when - 250e-9) % 500e-9) if when >= 250e-9 else None
-        output.append(1.2 if last_edge is not None and -5e-3 + 1e3 * last_edge > flip_at else 0.0)
+        output.append(1.2 if last_edge is not None and start + slope * last_edge > flip_at else 0.0)
     return time, clock, output, ramp
 
 
@@ -374,3 +377,64 @@ def test_undecided_comparator_output_fails():
     time, clock, _, _ = decision_record(0.0)
     with pytest.raises(measure.MeasureError):
         measure.decisions(time, clock, [0.6] * len(time), 1.2, 100e-9)
+
+
+def test_falling_flip_point_finds_the_offset():
+    time, clock, output, ramp = decision_record(0.4e-3, slope=-1e3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    value = measure.flip_point(choices, time, ramp, 0.0, 19e-6, rising=False)
+    assert value == pytest.approx(0.4e-3, abs=0.3e-3)
+
+
+def test_falling_flip_point_of_negative_offset_keeps_its_sign():
+    time, clock, output, ramp = decision_record(-2.6e-3, slope=-1e3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    value = measure.flip_point(choices, time, ramp, 0.0, 19e-6, rising=False)
+    assert value == pytest.approx(-2.6e-3, abs=0.3e-3)
+
+
+def test_rising_record_read_as_falling_fails():
+    time, clock, output, ramp = decision_record(1.3e-3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(choices, time, ramp, 0.0, 19e-6, rising=False)
+
+
+def test_falling_record_read_as_rising_fails():
+    time, clock, output, ramp = decision_record(1.3e-3, slope=-1e3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(choices, time, ramp, 0.0, 19e-6)
+
+
+# ------------------------------------------------------------------------------
+# Detector discharge and carrier swing
+# ------------------------------------------------------------------------------
+
+def discharge_record(slew, start=2e-6, stop=10e-6):
+    """0.25 V held until start, then a linear fall of slew V/s to zero."""
+    time = [index * 1e-9 for index in range(int(stop / 1e-9) + 1)]
+    values = [0.25 if when < start else max(0.0, 0.25 - slew * (when - start)) for when in time]
+    return time, values
+
+
+def test_fall_time_of_linear_slew():
+    time, values = discharge_record(0.5e6)
+    assert measure.fall_time(time, values, 2e-6, 9e-6, 1e-3) == pytest.approx(0.498e-6, abs=2e-9)
+
+
+def test_faster_slew_falls_sooner():
+    slow = measure.fall_time(*discharge_record(0.25e6), 2e-6, 9e-6, 1e-3)
+    fast = measure.fall_time(*discharge_record(1e6), 2e-6, 9e-6, 1e-3)
+    assert slow == pytest.approx(4 * fast, rel=0.02)
+
+
+def test_trace_that_never_falls_fails():
+    time, values = discharge_record(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.fall_time(time, values, 2e-6, 9e-6, 1e-3)
+
+
+def test_peak_to_peak_of_sine():
+    time, values = sine_record(0.2, 0.01, 200e6, 100e-9)
+    assert measure.peak_to_peak(time, values, 10e-9, 90e-9) == pytest.approx(0.02, rel=1e-3)

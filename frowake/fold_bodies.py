@@ -1,0 +1,173 @@
+# ==============================================================================
+# fold_bodies.py  Resistor body capacitance onto the resistor's ends
+# ==============================================================================
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+
+RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
+DEVICE_MODELS = RESISTOR_MODELS | {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos",
+                                   "cap_cmim", "npn13g2", "npn13g2l", "npn13g2v"}
+CAPACITANCE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class FoldError(Exception):
+    pass
+
+
+def farads(text):
+    match = CAPACITANCE.match(text)
+    if not match:
+        raise FoldError(f"capacitance {text!r} is not a number")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+# ------------------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------------------
+
+def parse(text):
+    """(header lines, subckt line, body lines, ends line) of the one subckt in text."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise FoldError("the netlist must hold exactly one .subckt with its .ends")
+    return lines[:starts[0]], lines[starts[0]], lines[starts[0] + 1:ends[0]], lines[ends[0]:]
+
+
+def device_nets(line):
+    fields = line.split()
+    for position, field in enumerate(fields[1:], start=1):
+        if field.lower() in DEVICE_MODELS:
+            return fields[1:position], field.lower()
+    raise FoldError(f"no known device model in: {line}")
+
+
+# ------------------------------------------------------------------------------
+# Folding
+# ------------------------------------------------------------------------------
+
+def fold(text, substrate="vss"):
+    """Netlist text with every capacitance-only net folded onto the ends of its resistor.
+
+    Magic gives each resistor body a net of its own that only capacitors reach,
+    which the simulator sees as a floating node. Its capacitors are moved half
+    to each end of the resistor whose ends couple to it most, as in a pi model.
+    """
+    header, subckt, body, tail = parse(text)
+    ports = set(subckt.split()[2:])
+
+    resistors = []
+    device_on = set()
+    capacitors = []
+    holders = []
+    others = []
+    for line in body:
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            others.append(line)
+            continue
+        kind = fields[0][0].upper()
+        if kind == "C":
+            if len(fields) != 4:
+                raise FoldError(f"capacitor line not understood: {line}")
+            capacitors.append((fields[0], fields[1], fields[2], farads(fields[3])))
+        elif kind == "R" and len(fields) == 4 and fields[2] == "0":
+            # a high-value holder that the extraction puts on each floating net
+            holders.append((line, fields[1]))
+        elif kind == "X":
+            nets, model = device_nets(line)
+            device_on.update(nets)
+            if model in RESISTOR_MODELS:
+                resistors.append((fields[0], nets[0], nets[1]))
+            others.append(line)
+        else:
+            raise FoldError(f"element not understood: {line}")
+
+    floating = set()
+    for _, first, second, _ in capacitors:
+        for net in (first, second):
+            if net not in device_on and net not in ports:
+                floating.add(net)
+
+    coupling = defaultdict(float)
+    for _, first, second, value in capacitors:
+        coupling[(first, second)] += value
+        coupling[(second, first)] += value
+
+    # Pairs are taken greedily, strongest first. Coupling to the substrate
+    # net is left out, because every body has much the same, and shorted
+    # dummies then take the bodies that are left, which lie at their ends'
+    # potential.
+    pairs = []
+    for net in floating:
+        for index, (_, one, two) in enumerate(resistors):
+            score = sum(coupling[(net, end)] for end in {one, two} if end != substrate)
+            pairs.append((score, net, index))
+    pairs.sort(key=lambda pair: (-pair[0], pair[1], pair[2]))
+    owner = {}
+    names = {}
+    used = set()
+    for score, net, index in pairs:
+        if net in owner or index in used:
+            continue
+        owner[net] = resistors[index][1:]
+        names[net] = resistors[index][0]
+        used.add(index)
+    lost = sorted(floating - set(owner))
+    if lost:
+        raise FoldError(f"nets {', '.join(lost)} are floating and no resistor is left for them")
+    for line, net in holders:
+        if net not in owner:
+            others.append(line)
+
+    folded = defaultdict(float)
+    for _, first, second, value in capacitors:
+        firsts = [(net, 0.5) for net in owner[first]] if first in owner else [(first, 1.0)]
+        seconds = [(net, 0.5) for net in owner[second]] if second in owner else [(second, 1.0)]
+        for one, share_one in firsts:
+            for two, share_two in seconds:
+                if one != two:
+                    folded[tuple(sorted((one, two)))] += value * share_one * share_two
+
+    lines = list(header)
+    lines.append(f"* capacitance-only nets folded onto their resistors' ends: {len(owner)}")
+    for net in sorted(owner):
+        lines.append(f"* {net} onto {names[net]} ({owner[net][0]}, {owner[net][1]})")
+    lines.append(subckt)
+    lines += others
+    for index, ((one, two), value) in enumerate(sorted(folded.items())):
+        lines.append(f"Cf{index} {one} {two} {value:.6g}")
+    lines += tail
+    return "\n".join(lines) + "\n", len(owner), sum(value for _, _, _, value in capacitors), sum(folded.values())
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="frowake.fold_bodies")
+    parser.add_argument("source", help="netlist from signoff extract")
+    parser.add_argument("target", help="netlist to write")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.source) as handle:
+            text = handle.read()
+        result, count, before, after = fold(text)
+    except (OSError, FoldError) as error:
+        print(f"fold_bodies: {error}", file=sys.stderr)
+        return 1
+    with open(args.target, "w") as handle:
+        handle.write("* Written by frowake.fold_bodies from " + args.source + "\n" + result)
+    print(f"fold_bodies: {count} resistor bodies folded, {1e15 * before:.1f} fF before, "
+          f"{1e15 * after:.1f} fF after")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+# ==============================================================================
+# test_fold_bodies.py  Known-answer tests of the resistor body folding
+# ==============================================================================
+
+import pytest
+
+from frowake import fold_bodies
+
+NETLIST = """* two resistors in series with their bodies, and a shorted dummy
+.subckt cell a b vss
+X1 a m vss rppd l=7.5u w=1u
+X2 m b vss rppd l=7.5u w=1u
+X3 vss vss vss rppd l=7.5u w=1u
+C1 body1 vss 1e-15
+C2 body1 a 4e-17
+C3 body1 m 4e-17
+C4 body2 vss 1e-15
+C5 body2 m 4e-17
+C6 body2 b 4e-17
+C7 body1 body2 8e-17
+C8 body3 vss 1e-15
+C9 body3 body2 2e-17
+C10 a b 1e-16
+Rfloat0 body1 0 1e15
+Rfloat1 body2 0 1e15
+Rfloat2 body3 0 1e15
+.ends cell
+"""
+
+
+def capacitances(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Cf"):
+            found[tuple(sorted(fields[1:3]))] = float(fields[3])
+    return found
+
+
+def exactly(value):
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def test_bodies_fold_half_to_each_end():
+    text, count, _, _ = fold_bodies.fold(NETLIST)
+    found = capacitances(text)
+    assert count == 3
+    assert "body" not in "".join(line for line in text.splitlines() if not line.startswith("*"))
+    # Each body's 1 fF to vss splits over its resistor's ends, and body3's
+    # 20 aF to body2 lands on m and b from vss.
+    assert found[("a", "vss")] == exactly(0.5e-15)
+    assert found[("b", "vss")] == exactly(0.5e-15 + 1e-17)
+    assert found[("m", "vss")] == exactly(1e-15 + 1e-17)
+    assert found[("a", "b")] == exactly(1e-16 + 2e-17)
+    assert found[("a", "m")] == exactly(6e-17)
+    assert found[("b", "m")] == exactly(6e-17)
+    assert len(found) == 6
+
+
+def test_dummy_body_folds_onto_its_own_net():
+    text, _, before, after = fold_bodies.fold(NETLIST)
+    # body3 lies on the shorted dummy, so its 1 fF to vss vanishes, and the
+    # halves of body-to-end capacitors that fall on one net are dropped
+    assert before == exactly(3.36e-15)
+    assert after == exactly(2.26e-15)
+    assert "* body3 onto X3 (vss, vss)" in text
+
+
+def test_order_of_resistors_does_not_matter():
+    swapped = NETLIST.replace("X1 a m vss rppd l=7.5u w=1u\nX2 m b vss rppd l=7.5u w=1u",
+                              "X2 m b vss rppd l=7.5u w=1u\nX1 a m vss rppd l=7.5u w=1u")
+    assert capacitances(fold_bodies.fold(swapped)[0]) == capacitances(fold_bodies.fold(NETLIST)[0])
+
+
+def test_floating_net_without_resistor_fails():
+    text = ".subckt cell a vss\nC1 lost vss 1e-15\nC2 lost a 1e-16\n.ends cell\n"
+    with pytest.raises(fold_bodies.FoldError):
+        fold_bodies.fold(text)
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(fold_bodies.FoldError):
+        fold_bodies.fold(NETLIST.replace("C10 a b 1e-16", "C10 a b lots"))
+
+
+def test_missing_subckt_fails(tmp_path):
+    source = tmp_path / "empty.spice"
+    source.write_text("* nothing\n")
+    assert fold_bodies.main([str(source), str(tmp_path / "out.spice")]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    assert fold_bodies.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
