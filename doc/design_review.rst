@@ -109,8 +109,8 @@ pending entry that will carry it.
      - serious
      - The comparator's clock inverter is drawn at L = 1 um and its reset
        switches at L = 0.5 um, which slows clk_b from 75 ps to 1.3 ns. The
-       extracted fw_bias has its floating resistor bodies folded onto the
-       resistor ends.
+       extracted fw_bias keeps the schematic's selft=0 on its npn13G2, and
+       its floating resistor bodies are folded onto their ends.
      - offset_trimmed over 40 samples and every CI run finishing. The
        crossings and the other sweeps finish (doc/verification.rst).
    * - F2

@@ -18,10 +18,11 @@ $(LAYOUT_BUILD)/fw_bias.gds: layout/fw_bias.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # Magic leaves each resistor body as a net that only capacitors reach, which
-# the simulator sees as a floating node. Its capacitance goes to the ends.
-$(LAYOUT_BUILD)/fw_bias.pex.spice: $(LAYOUT_BUILD)/fw_bias.gds frowake/fold_bodies.py cells/fw_bias.spice
+# the simulator sees as a floating node, and drops the schematic's selft=0 on
+# the npn13G2. The bodies go to their ends and selft=0 is put back.
+$(LAYOUT_BUILD)/fw_bias.pex.spice: $(LAYOUT_BUILD)/fw_bias.gds frowake/pex.py cells/fw_bias.spice
 	signoff extract layout/extract.toml fw_bias
-	python3 -m frowake.fold_bodies build/extracted/fw_bias.spice $@
+	python3 -m frowake.pex build/extracted/fw_bias.spice cells/fw_bias.spice $@
 
 # The datasheet's picture of the layout, committed in doc/
 layout-picture: $(LAYOUT_BUILD)/fw_bias.gds

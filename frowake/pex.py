@@ -1,5 +1,5 @@
 # ==============================================================================
-# fold_bodies.py  Resistor body capacitance onto the resistor's ends
+# pex.py  Simulation netlist from Magic's extraction of a cell
 # ==============================================================================
 
 import argparse
@@ -14,14 +14,14 @@ CAPACITANCE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECAS
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-class FoldError(Exception):
+class PexError(Exception):
     pass
 
 
 def farads(text):
     match = CAPACITANCE.match(text)
     if not match:
-        raise FoldError(f"capacitance {text!r} is not a number")
+        raise PexError(f"capacitance {text!r} is not a number")
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
@@ -35,7 +35,7 @@ def parse(text):
     starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise FoldError("the netlist must hold exactly one .subckt with its .ends")
+        raise PexError("the netlist must hold exactly one .subckt with its .ends")
     return lines[:starts[0]], lines[starts[0]], lines[starts[0] + 1:ends[0]], lines[ends[0]:]
 
 
@@ -44,7 +44,7 @@ def device_nets(line):
     for position, field in enumerate(fields[1:], start=1):
         if field.lower() in DEVICE_MODELS:
             return fields[1:position], field.lower()
-    raise FoldError(f"no known device model in: {line}")
+    raise PexError(f"no known device model in: {line}")
 
 
 # ------------------------------------------------------------------------------
@@ -74,7 +74,7 @@ def fold(text, substrate="vss"):
         kind = fields[0][0].upper()
         if kind == "C":
             if len(fields) != 4:
-                raise FoldError(f"capacitor line not understood: {line}")
+                raise PexError(f"capacitor line not understood: {line}")
             capacitors.append((fields[0], fields[1], fields[2], farads(fields[3])))
         elif kind == "R" and len(fields) == 4 and fields[2] == "0":
             # a high-value holder that the extraction puts on each floating net
@@ -86,7 +86,7 @@ def fold(text, substrate="vss"):
                 resistors.append((fields[0], nets[0], nets[1]))
             others.append(line)
         else:
-            raise FoldError(f"element not understood: {line}")
+            raise PexError(f"element not understood: {line}")
 
     floating = set()
     for _, first, second, _ in capacitors:
@@ -120,7 +120,7 @@ def fold(text, substrate="vss"):
         used.add(index)
     lost = sorted(floating - set(owner))
     if lost:
-        raise FoldError(f"nets {', '.join(lost)} are floating and no resistor is left for them")
+        raise PexError(f"nets {', '.join(lost)} are floating and no resistor is left for them")
     for line, net in holders:
         if net not in owner:
             others.append(line)
@@ -147,25 +147,63 @@ def fold(text, substrate="vss"):
 
 
 # ------------------------------------------------------------------------------
+# Instance parameters that the layout cannot hold
+# ------------------------------------------------------------------------------
+
+def schematic_selft(text):
+    """The selft setting that every npn13G2 of a schematic shares, or None if none sets it."""
+    settings = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0][0] in "Xx" or not any(field.lower() == "npn13g2" for field in fields):
+            continue
+        found = [field.split("=", 1)[1] for field in fields if field.lower().startswith("selft=")]
+        settings.add(found[0] if found else None)
+    if len(settings) > 1:
+        raise PexError(f"the schematic's npn13G2 disagree on selft: {sorted(map(str, settings))}")
+    return settings.pop() if settings else None
+
+
+def carry_selft(text, selft):
+    """text with selft=VALUE on every npn13g2 instance that lacks a selft."""
+    if selft is None:
+        return text, 0
+    lines = []
+    count = 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and any(field.lower() == "npn13g2" for field in fields) \
+                and not any(field.lower().startswith("selft=") for field in fields):
+            line = f"{line} selft={selft}"
+            count += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", count
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="frowake.fold_bodies")
+    parser = argparse.ArgumentParser(prog="frowake.pex")
     parser.add_argument("source", help="netlist from signoff extract")
+    parser.add_argument("schematic", help="the cell's schematic")
     parser.add_argument("target", help="netlist to write")
     args = parser.parse_args(argv)
     try:
         with open(args.source) as handle:
             text = handle.read()
+        with open(args.schematic) as handle:
+            selft = schematic_selft(handle.read())
         result, count, before, after = fold(text)
-    except (OSError, FoldError) as error:
-        print(f"fold_bodies: {error}", file=sys.stderr)
+        result, carried = carry_selft(result, selft)
+    except (OSError, PexError) as error:
+        print(f"pex: {error}", file=sys.stderr)
         return 1
     with open(args.target, "w") as handle:
-        handle.write("* Written by frowake.fold_bodies from " + args.source + "\n" + result)
-    print(f"fold_bodies: {count} resistor bodies folded, {1e15 * before:.1f} fF before, "
-          f"{1e15 * after:.1f} fF after")
+        handle.write(f"* Written by frowake.pex from {args.source} and {args.schematic}\n" + result)
+    print(f"pex: {count} resistor bodies folded, {1e15 * before:.1f} fF before, "
+          f"{1e15 * after:.1f} fF after; selft={selft} set on {carried} npn13g2")
     return 0
 
 

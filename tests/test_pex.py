@@ -1,10 +1,10 @@
 # ==============================================================================
-# test_fold_bodies.py  Known-answer tests of the resistor body folding
+# test_pex.py  Known-answer tests of the simulation netlist
 # ==============================================================================
 
 import pytest
 
-from frowake import fold_bodies
+from frowake import pex
 
 NETLIST = """* two resistors in series with their bodies, and a shorted dummy
 .subckt cell a b vss
@@ -42,7 +42,7 @@ def exactly(value):
 
 
 def test_bodies_fold_half_to_each_end():
-    text, count, _, _ = fold_bodies.fold(NETLIST)
+    text, count, _, _ = pex.fold(NETLIST)
     found = capacitances(text)
     assert count == 3
     assert "body" not in "".join(line for line in text.splitlines() if not line.startswith("*"))
@@ -58,7 +58,7 @@ def test_bodies_fold_half_to_each_end():
 
 
 def test_dummy_body_folds_onto_its_own_net():
-    text, _, before, after = fold_bodies.fold(NETLIST)
+    text, _, before, after = pex.fold(NETLIST)
     # body3 lies on the shorted dummy, so its 1 fF to vss vanishes, and the
     # halves of body-to-end capacitors that fall on one net are dropped
     assert before == exactly(3.36e-15)
@@ -69,25 +69,68 @@ def test_dummy_body_folds_onto_its_own_net():
 def test_order_of_resistors_does_not_matter():
     swapped = NETLIST.replace("X1 a m vss rppd l=7.5u w=1u\nX2 m b vss rppd l=7.5u w=1u",
                               "X2 m b vss rppd l=7.5u w=1u\nX1 a m vss rppd l=7.5u w=1u")
-    assert capacitances(fold_bodies.fold(swapped)[0]) == capacitances(fold_bodies.fold(NETLIST)[0])
+    assert capacitances(pex.fold(swapped)[0]) == capacitances(pex.fold(NETLIST)[0])
 
 
 def test_floating_net_without_resistor_fails():
     text = ".subckt cell a vss\nC1 lost vss 1e-15\nC2 lost a 1e-16\n.ends cell\n"
-    with pytest.raises(fold_bodies.FoldError):
-        fold_bodies.fold(text)
+    with pytest.raises(pex.PexError):
+        pex.fold(text)
 
 
 def test_garbled_capacitor_fails():
-    with pytest.raises(fold_bodies.FoldError):
-        fold_bodies.fold(NETLIST.replace("C10 a b 1e-16", "C10 a b lots"))
+    with pytest.raises(pex.PexError):
+        pex.fold(NETLIST.replace("C10 a b 1e-16", "C10 a b lots"))
+
+
+SCHEMATIC = """.subckt cell a b vss
+XQ1 a b vss vss npn13G2 Nx=1 selft=0
+XQ2 a b vss vss npn13G2 Nx=1 selft=0
+.ends cell
+"""
+
+
+def test_selft_carried_to_every_npn():
+    text = ".subckt cell a b vss\nX1 a b vss vss npn13g2 nx=1\nX2 a b vss vss npn13g2 nx=1\n.ends cell\n"
+    result, count = pex.carry_selft(text, pex.schematic_selft(SCHEMATIC))
+    assert count == 2
+    assert result.count("npn13g2 nx=1 selft=0") == 2
+
+
+def test_schematic_without_selft_changes_nothing():
+    text = ".subckt cell a b vss\nX1 a b vss vss npn13g2 nx=1\n.ends cell\n"
+    assert pex.schematic_selft(SCHEMATIC.replace(" selft=0", "")) is None
+    assert pex.carry_selft(text, None) == (text, 0)
+
+
+def test_schematic_npn_disagreeing_fails():
+    with pytest.raises(pex.PexError):
+        pex.schematic_selft(SCHEMATIC.replace("Nx=1 selft=0\nXQ2", "Nx=1\nXQ2"))
+
+
+def test_end_to_end(tmp_path, capsys):
+    source = tmp_path / "extracted.spice"
+    source.write_text(NETLIST.replace("X3 vss vss vss rppd l=7.5u w=1u",
+                                      "X3 vss vss vss rppd l=7.5u w=1u\nX9 a b vss vss npn13g2 nx=1"))
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(SCHEMATIC)
+    target = tmp_path / "out.spice"
+    assert pex.main([str(source), str(schematic), str(target)]) == 0
+    written = target.read_text()
+    assert "X9 a b vss vss npn13g2 nx=1 selft=0" in written
+    assert "body1" not in "".join(line for line in written.splitlines() if not line.startswith("*"))
+    assert "3 resistor bodies folded" in capsys.readouterr().out
 
 
 def test_missing_subckt_fails(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text("* nothing\n")
-    assert fold_bodies.main([str(source), str(tmp_path / "out.spice")]) == 1
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(SCHEMATIC)
+    assert pex.main([str(source), str(schematic), str(tmp_path / "out.spice")]) == 1
 
 
 def test_missing_file_fails(tmp_path):
-    assert fold_bodies.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(SCHEMATIC)
+    assert pex.main([str(tmp_path / "absent.spice"), str(schematic), str(tmp_path / "out.spice")]) == 1
