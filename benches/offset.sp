@@ -16,17 +16,17 @@
 .param t_coarse     = 14u
 .param t_coarse_end = 30u
 .param t_fine       = 81u
-.param t_fine_top   = 95u
-.param t_fine_end   = 109u
-.param t_thr        = 109.25u
-.param t_step       = 111u
-.param t_step_end   = 126u
-.param t_stop       = 126.5u
+.param t_fine_top   = 91u
+.param t_fine_end   = 101u
+.param t_thr        = 101.25u
+.param t_step       = 103u
+.param t_step_end   = 113u
+.param t_stop       = 113.5u
 .param vcm          = 0.2
 
 vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse_end} 6m {t_coarse_end+1u} 0
-+                {t_fine-1u} 0 {t_fine} -0.7m {t_fine_top} 0.7m {t_fine_end} -0.7m
-+                {t_step} 0.8m {t_step_end} 3.8m)
++                {t_fine-1u} 0 {t_fine} -0.6m {t_fine_top} 0.6m {t_fine_end} -0.6m
++                {t_step} 1.2m {t_step_end} 3.2m)
 
 * ------------------------------------------------------------------------------
 * Host and detector outputs

@@ -10,11 +10,11 @@
 
 .param ripple_hz  = 1e9
 .param ripple_mv  = 50
-.param t_ripple   = 2u
-.param t_quiet0   = 1u
-.param t_quiet1   = 2u
-.param t_average0 = 4u
-.param t_average1 = 6u
+.param t_ripple   = 1.5u
+.param t_quiet0   = 0.5u
+.param t_quiet1   = 1.5u
+.param t_average0 = 3.5u
+.param t_average1 = 4.5u
 
 vsupply src 0 SIN({vdd} {ripple_mv*1m} {ripple_hz} {t_ripple})
 rsupply src vdd 0.5

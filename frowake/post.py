@@ -22,6 +22,21 @@ EXPECTED_BIAS_UA = {
     "fast": {"ib_det": 1.245, "ib_vb": 1.222, "ib_bb": 4.94, "ib_dac": 0.570},
 }
 
+# The crossings of the corners outside CI scale the typical outputs as the
+# PCS-ED does, in proportion to T/R2. R2 is 1.113 times its typical value at
+# wcs and 0.914 times at bcs, which reproduces the slow and fast rows above.
+R2_FACTOR = {"wcs": 1.113, "bcs": 0.914}
+CROSSINGS = {
+    "ss_low_hot": ("wcs", 70.0),
+    "ff_low_hot": ("bcs", 70.0),
+    "ss_bcs":     ("bcs", -10.0),
+    "ff_wcs":     ("wcs", 70.0),
+}
+for name, (res, celsius) in CROSSINGS.items():
+    scale = (celsius + 273.15) / (27.0 + 273.15) / R2_FACTOR[res]
+    EXPECTED_BIAS_UA[name] = {output: round(value * scale, 3) if output != "ib_dac" else value
+                              for output, value in EXPECTED_BIAS_UA["tt"].items()}
+
 
 # ------------------------------------------------------------------------------
 # Bench timing

@@ -438,3 +438,20 @@ def test_trace_that_never_falls_fails():
 def test_peak_to_peak_of_sine():
     time, values = sine_record(0.2, 0.01, 200e6, 100e-9)
     assert measure.peak_to_peak(time, values, 10e-9, 90e-9) == pytest.approx(0.02, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Expected bias at the corner crossings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, res, celsius", [("slow", "wcs", -10.0), ("fast", "bcs", 70.0)])
+def test_crossing_scale_reproduces_the_corners(corner, res, celsius):
+    scale = (celsius + 273.15) / 300.15 / post.R2_FACTOR[res]
+    for output in ("ib_det", "ib_vb", "ib_bb"):
+        expected = post.EXPECTED_BIAS_UA[corner][output]
+        assert post.EXPECTED_BIAS_UA["tt"][output] * scale == pytest.approx(expected, rel=0.01)
+
+
+def test_crossing_hot_and_weak_resistors_carry_more_current():
+    assert post.EXPECTED_BIAS_UA["ff_low_hot"]["ib_bb"] > post.EXPECTED_BIAS_UA["ss_low_hot"]["ib_bb"]
+    assert post.EXPECTED_BIAS_UA["ss_bcs"]["ib_bb"] > post.EXPECTED_BIAS_UA["slow"]["ib_bb"]
