@@ -27,7 +27,12 @@ and `frowake_ctrl` is SystemVerilog.
 ```
 
 The analog top `fw_afe` holds the four blocks, 20 pF of supply decoupling and the kit's
-standard cells that buffer every digital net to and from the logic. The input switch
+standard cells that buffer every digital net to and from the logic. It places fw_bias
+and `fw_core`, which holds fw_det and `fw_slicer` (baseband, comparator, decoupling and
+buffers). The benches place the same levels, so that one wiring serves them all: the
+startup bench puts ammeters between fw_bias and fw_core, and the offset bench drives
+fw_slicer from sources with the detector's output impedance. fw_bias is drawn in Magic
+(section 7), and every bench simulates its extracted netlist. The input switch
 isolates rf_in from the detector until cal_done, so that a carrier present during the
 offset search is not trimmed out as offset.
 
@@ -103,23 +108,31 @@ The search runs once per reset, so a new offset trim needs a new reset.
 ## 5. Set-up and tests
 
 The project needs `signoff`, the sign-off command of this machine kind, together with
-ngspice 45, Icarus Verilog, Yosys, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`.
-Only a run whose last line is SIGNOFF PASS is signed off. While items stay open in
-`signoff/pending`, the last line is SIGNOFF OPEN.
+ngspice 45, Icarus Verilog, Yosys, Magic, Python 3, a Python with the klayout module
+(`$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off. While items stay open in `signoff/pending`, the last line
+is SIGNOFF OPEN.
 
-The main job, the 20 mV receiver run at the typical corner, builds the logic and prints
-the decoded bits:
+The main job, the 20 mV receiver run at the typical corner, builds the logic and the
+layout and prints the decoded bits:
 
 ```
 make rx20
 ```
 
-The tests build everything, run `signoff run` whole on each configuration in `signoff/`,
-print the open items and run pytest:
+The tests build everything, run `signoff run` whole on each configuration in `signoff/`
+(`frowake.toml` for the whole receiver, `fw_bias.toml` for the drawn bias cell), print
+the open items, run pytest and print the CPU time of every bench:
 
 ```
 sh .ci/run
 ```
+
+The sweeps that are too long for CI are make targets, and doc/verification.rst records
+their results: `crossings`, `midamp`, `phases`, `offset-corners` and `rxsearch`
+(`make sweeps` runs them all). `make rules` prints the project's own measure of LU.b and
+the wide-metal spacing rules on the drawn bias cell, and `make layout-picture` redraws
+doc/fw_bias_layout.png.
 
 ## 6. CPU time
 
@@ -138,7 +151,43 @@ take twice the planned points, the offset samples two to five times the planned 
 time per point, and the rxsearch runs more than 47 CPU minutes each. rxsearch has
 since left CI. CI's wall time is printed by `.ci/run`.
 
-## 7. Open items
+## 7. Layout
+
+fw_bias, the PCS-ED with its output mirrors, is drawn by one Magic script,
+`layout/fw_bias.tcl`, and `make layout` writes its GDS and extracted netlist under
+build/layout. Q1 is the centre unit of a 3 x 3 array of the kit's npn13G2 cells with the
+eight Q2 units around it. R1 and R2 alternate over 25 equal rppd segments with a dummy
+at each end, so that both share one centroid. The reference, input and dac copies form
+one common-centroid row around the dac finger, and the output mirror is two rows of
+2 um fingers in which every output has its centroid on the diode's. The MIM
+capacitors of the schematic, substrate and well rings and labelled ports on Metal3
+complete the cell, which measures 299.75 x 111.2 um (33,332 um2).
+
+![fw_bias layout](doc/fw_bias_layout.png)
+
+The picture is drawn from the built GDS by `frowake.layout_png` (`make layout-picture`).
+The results of the drawn cell are given in the following table, from `signoff run
+signoff/fw_bias.toml` and `make rules` on commit 750badd.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors (antenna and density rules not run) |
+| LVS, Magic and Netgen | match |
+| LU.b, own script: N+ areas, ties, worst distance to a tie | 15, 10, 3.10 um (limit 20 um) |
+| Wide-metal spacing, own script: wide lines, violations, worst margin | 334, 0, 0.26 um |
+| Supply sensitivity with the extracted cell, tt, slow, fast (extracted) | 0.095, 0.107, 0.081 (limit 0.3) |
+| Planted fault gate_bar_short (gate bar one finger short) | caught by LVS |
+
+Magic's netlist drops the schematic's selft=0 on the npn13G2 and gives every rppd body a
+net that only capacitors reach. `frowake.pex` puts selft=0 back and folds each body's
+capacitance onto the ends of its segment, and the sign-off configurations simulate that
+netlist (595.7 fF of the 600.1 fF that Magic extracts). The reasons are in the note on
+the extracted netlist in doc/notes/. The run folders of the psr bench hold fw_bias in
+this form (for example `spec/psr/fast_ripple_hz_1000000.0_ripple_mv_50/cells.spice`,
+with its 122 devices and 191 folded capacitors), so the psr and sens rows are figures of
+the extracted cell.
+
+## 8. Open items
 
 Everything of the specification that is not built or not met yet is listed, with its
 reason, in `signoff/pending`, which the tests print. The design review's findings and the
