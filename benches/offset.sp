@@ -89,6 +89,9 @@ xlogic core_clk core_rst_n core_thr core_cmp
 .tran 10n {t_stop} 0 50n
 
 .control
+* XSPICE lowers trtol to 1 for the whole circuit once A devices are present.
+* ngspice's default of 7 is restored, which every other bench also runs with.
+set xtrtol=7
 save v(ramp) v(core_clk) v(core_cmp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 set wr_singlescale
 set wr_vecnames

@@ -38,45 +38,41 @@ offset search is not trimmed out as offset.
 
 ## 2. Results
 
-The results below are schematic figures from the sign-off run of 2026-12-25 on commit
-68d8050 (run A), whose circuits are those of this release. Corners are tt (1.20 V,
-27 C), slow (ss, 1.08 V, -10 C) and fast (ff, 1.32 V, 70 C). Limits are the
-specification's, and rows marked stretch gate nothing.
+The figures below come from two sign-off runs on this machine. Run B is `signoff run
+signoff/frowake.toml` on commit 750badd, whose receiver, bias and supply benches and
+circuits are those of this release. Run C is `signoff sim` of the offset and startup
+benches on the decks of commit 8bbb3f4, which keep XSPICE's trtol of 1. In both, fw_det,
+fw_bb, fw_cmp and the kit's standard cells are schematics with estimated wire loads, and
+fw_bias is extracted from its layout. The bias rows are labelled extracted and the
+others schematic. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -10 C) and fast (ff,
+1.32 V, 70 C). Limits are the specification's, and rows marked stretch gate nothing.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Bit errors, 20 mV pattern (rx20) | 0 | no figure (see below) | 0 | 0 |
-| Bit errors, 300 mV pattern (rx300) | 0 | 0 | 0 | 0 |
-| Carrier at Qd's base, 20 mV run (mV) | 19 to 21 | 19.94 (stopped run) | 19.95 | 19.91 |
-| Carrier at Qd's base, 300 mV run (mV) | 285 to 315 | 297.9 | 298.2 | 295.9 |
-| Bias output shift, 50 mV at 1 MHz, 100 MHz, 1 GHz, worst (%) | -2 to 2 | -0.054 | -0.099 | -0.046 |
-| Bias output shift, 100 mV, worst (%), stretch | -2 to 2 | -0.216 | -0.555 | -0.181 |
-| Bias input branch shift, 50 mV, worst (%), reported | none | -0.004 | -0.005 | -0.012 |
-| Supply sensitivity, largest S over 1.08 to 1.32 V | 0.3 | 0.095 | 0.107 | 0.081 |
-| Supply sensitivity, worst of 40 mismatch samples | 0.3 | 0.121 | 0.135 | 0.102 |
-| Offset after calibration, worst sample (mV) | 0.5 | 0.275 (17 of 40 samples, see below) | | |
-| Offset before calibration, sigma (mV), reported | none | 0.77 (17 samples) | | |
-| Slicing threshold at the detector output (mV) | | 1.78 to 2.13 (17 samples) | | |
-| Bias settled within 1% (us) | 100 | 11 | 12 | 11 |
-| Calibration finished (us) | 100 | 78 | 78 | 78 |
-| Supply current while listening, transistors only (uA) | 30 | 13.4 | | |
+| Bit errors, 20 mV pattern (schematic, run B) | 0 | 0 | 0 | 0 |
+| Bit errors, 300 mV pattern (schematic, run B) | 0 | 0 | 0 | 0 |
+| Carrier at Qd's base, 20 mV run (mV, schematic, run B) | 19 to 21 | 19.99 | 20.00 | 19.96 |
+| Carrier at Qd's base, 300 mV run (mV, schematic, run B) | 285 to 315 | 298.6 | 298.9 | 296.6 |
+| Bias output shift, 50 mV at 1 MHz, 100 MHz, 1 GHz, worst (%, extracted, run B) | -2 to 2 | 0.080 | -0.101 | -0.051 |
+| Bias output shift, 100 mV, worst (%, extracted, run B), stretch | -2 to 2 | 0.307 | 0.826 | 0.204 |
+| Bias input branch shift, 50 mV, worst (%, extracted, run B), reported | none | 0.009 | 0.010 | -0.064 |
+| Supply sensitivity, largest S over 1.08 to 1.32 V (extracted, run B) | 0.3 | 0.095 | 0.107 | 0.081 |
+| Supply sensitivity, worst of 40 mismatch samples (extracted, run B) | 0.3 | 0.123 | 0.137 | 0.104 |
+| Offset after calibration, worst of 40 samples (mV, schematic, run C) | 0.5 | @@OFFSET@@ | | |
+| Offset before calibration, sigma of 40 samples (mV, schematic, run C), reported | none | @@PRE@@ | | |
+| Slicing threshold at the detector output, 40 samples (mV, schematic, run C) | | @@THR@@ | | |
+| Bias settled within 1% (us, schematic, run C) | 100 | @@SETTLE@@ |
+| Calibration finished (us, schematic, run C) | 100 | @@CAL@@ |
+| Supply current while listening, transistors only (uA, schematic, run C) | 30 | @@IDD@@ | | |
 
-In run A the rx20 deck ran to 134 us, and at tt the simulator stopped with "timestep too
-small" at 128.75 us, after the last pattern bit, so that run gave no bit count. The same
-stop recurred in a run to 129.2 us, so the deck now stops at 128.7 us, and rx_bit is
-read 100 ns after each strobe rises. The CI run prints its figures. The rxsearch bench
-(a 300 mV carrier throughout the offset search, then the 20 mV pattern) takes more than
-47 minutes of CPU per corner, so it runs outside CI (`make rxsearch`). Its runs in run A
-were stopped unfinished after 52 minutes (47 minutes of CPU), and the case is pending.
-
-Of the 40 offset samples at tt, 23 stopped with "timestep too small" at a clock edge,
-inside the kit's npn13G2 model, and gave no figure, so the offset row is still open.
-The listening current is that of the transistors alone, because the logic runs as
-events and draws nothing from the supply. The logic's share is to come from the flow's
-power report as an estimate. The Icarus bench of the logic (pytest) reports no failure
-and no unknown output after reset, and its search sweep over 641 comparator offsets
-leaves at most 0.50 code. With a 30% heavy MSB the search misses, which stays a listed
-case.
+The offset and threshold rows at slow and fast, the corner crossings, the decode at 50,
+100 and 200 mV, the sweep of the data start over the clock phases, and the run with a
+300 mV carrier through the offset search are recorded in doc/verification.rst. The
+listening current is that of the transistors alone, because the logic runs as events
+and draws nothing from the supply. The logic's share is to come from the flow's power
+report as an estimate. The Icarus bench of the logic (pytest) reports no failure and no
+unknown output after reset, and its search sweep over 641 comparator offsets leaves at
+most 0.50 code. With a 30% heavy MSB the search misses, which stays a listed case.
 
 ## 3. Ports
 
