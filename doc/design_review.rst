@@ -64,8 +64,9 @@ pending entry that will carry it.
        when a bias output ends more than 30% from its corner value or the
        search ends on a rail code.
      - Measurement tests with a flat zero trace, a trace at 10% and the rail
-       codes. The planted fault reference_gate_on_vdd (the reference
-       mirror's gate strap on the vdd bus) must fail startup_bias.
+       codes. The planted fault dac_sink_diode (the dac sink's output
+       fingers on the diode's drain bus) must fail startup_bias. An open
+       reference gate stopped the run instead (doc/notes).
    * - R5
      - Supply ripple at 1 GHz reaches Q2's Vbe through its collector-base
        capacitance and rectifies to +1% at 50 mV and +4% at 100 mV.

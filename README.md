@@ -38,14 +38,12 @@ offset search is not trimmed out as offset.
 
 ## 2. Results
 
-The figures below come from two sign-off runs on this machine. Run B is `signoff run
-signoff/frowake.toml` on commit 750badd, whose receiver, bias and supply benches and
-circuits are those of this release. Run C is `signoff sim` of the offset and startup
-benches on the decks of commit 8bbb3f4, which keep XSPICE's trtol of 1. In both, fw_det,
-fw_bb, fw_cmp and the kit's standard cells are schematics with estimated wire loads, and
-fw_bias is extracted from its layout. The bias rows are labelled extracted and the
-others schematic. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -10 C) and fast (ff,
-1.32 V, 70 C). Limits are the specification's, and rows marked stretch gate nothing.
+The figures below come from run B, `signoff run signoff/frowake.toml` on commit 750badd,
+whose circuits, benches and measurements are those of this release. fw_det, fw_bb,
+fw_cmp and the kit's standard cells are schematics with estimated wire loads, and fw_bias
+is extracted from its layout. The bias rows are labelled extracted and the others
+schematic. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -10 C) and fast (ff, 1.32 V,
+70 C). Limits are the specification's, and rows marked stretch gate nothing.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -58,12 +56,18 @@ others schematic. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -10 C) and fa
 | Bias input branch shift, 50 mV, worst (%, extracted, run B), reported | none | 0.009 | 0.010 | -0.064 |
 | Supply sensitivity, largest S over 1.08 to 1.32 V (extracted, run B) | 0.3 | 0.095 | 0.107 | 0.081 |
 | Supply sensitivity, worst of 40 mismatch samples (extracted, run B) | 0.3 | 0.123 | 0.137 | 0.104 |
-| Offset after calibration, worst of 40 samples (mV, schematic, run C) | 0.5 | @@OFFSET@@ | | |
-| Offset before calibration, sigma of 40 samples (mV, schematic, run C), reported | none | @@PRE@@ | | |
-| Slicing threshold at the detector output, 40 samples (mV, schematic, run C) | | @@THR@@ | | |
-| Bias settled within 1% (us, schematic, run C) | 100 | @@SETTLE@@ |
-| Calibration finished (us, schematic, run C) | 100 | @@CAL@@ |
-| Supply current while listening, transistors only (uA, schematic, run C) | 30 | @@IDD@@ | | |
+| Offset after calibration, worst of 38 samples (mV, schematic, run B), see below | 0.5 | 0.30 | | |
+| Offset before calibration, sigma of 38 samples (mV, schematic, run B), reported | none | 0.78 | | |
+| Slicing threshold at the detector output, 38 samples (mV, schematic, run B) | | 1.72 to 2.20 | | |
+| Bias settled within 1% (us, schematic, run B) | 100 | 11 | 11 | 11 |
+| Calibration finished (us, schematic, run B) | 100 | 78 | 78 | 78 |
+| Supply current while listening, transistors only (uA, schematic, run B) | 30 | 13.5 | | |
+
+Of the 40 offset samples at tt, samples 14 and 27 stopped with "timestep too small" at a
+clock edge (71.0 and 27.0 us), naming a Q2 unit of fw_bias, so the offset row has no
+figure for them and stays open in signoff/pending. The 38 that finished lie at -0.30 to
++0.21 mV (mean -0.013 mV) with trim codes 30 to 40. Section 6 of doc/verification.rst
+gives what was found and tried about these stops.
 
 The offset and threshold rows at slow and fast, the corner crossings, the decode at 50,
 100 and 200 mV, the sweep of the data start over the clock phases, and the run with a

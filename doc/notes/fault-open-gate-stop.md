@@ -1,5 +1,7 @@
-# Planted fault: an open mirror gate stops the run instead of failing it
+# Planted fault: a dead bias stops the run instead of failing it
 
 The first circuit fault left the reference mirror's gates open, on a net of their own in both the schematic and the layout. In the sign-off run's copy, startup_bias failed at slow and fast as intended, with every bias output near zero, but the run at tt stopped with "timestep too small" at 64 us, naming a Q2 unit of fw_bias. A run that stops is no catch, so the fault check failed.
 
-The open gates leave a net that only capacitance and leakage hold, beside the high-impedance nodes of the peaking source. The fault is now the reference mirror's gate strap taken to the vdd bus instead of the iref bus, again in the schematic and the layout alike, which switches the reference and its copies off without leaving a floating net.
+The second try took the reference mirror's gate strap to the vdd bus instead of the iref bus, which switches the reference off without a floating net. Its run at tt stopped as well, at 99.5 us, again naming a Q2 unit. With the reference off, the npn13G2 of the peaking source sit at almost no current, where the kit's model is known to stall the solver.
+
+The planted fault now starves one output instead of the whole cell: the output fingers of the dac sink mirror are strapped to the diode's drain bus instead of the ib_dac bus, in the schematic and in the layout alike, so ib_dac carries no current while the peaking source runs at its normal current. An open reference gate, finding R4's own case, therefore stays unplanted.
