@@ -112,8 +112,9 @@ pending entry that will carry it.
        switches at L = 0.5 um, which slows clk_b from 75 ps to 1.3 ns. The
        extracted fw_bias keeps the schematic's selft=0 on its npn13G2, and
        its floating resistor bodies are folded onto their ends.
-     - offset_trimmed over 40 samples and every CI run finishing. The
-       crossings and the other sweeps finish (doc/verification.rst).
+     - offset_trimmed over 40 samples. Stops remain in about one clocked run
+       in twenty (offset samples 14 and 27 at tt), so the row stays pending,
+       and doc/verification.rst counts every stop met.
    * - F2
      - rx20 ended at 128.7 us only to miss such a stop.
      - moderate

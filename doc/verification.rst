@@ -164,5 +164,90 @@ results are given in the following table (schematic).
 The carrier_20mv row reads these amplitudes as misses, since it holds the 20 mV run to
 19 to 21 mV. The 100 mV decode is the listed case of finding R1.
 
-@@RESULTS@@
+4. Data start over the clock phases
+-----------------------------------
+
+Run X2 ran rx300 at slow with the data start t_data moved in 62.5 ns steps over one
+500 ns clock period (80.13 to 80.5675 us), which puts the carrier's onset at 8
+alignments with the clock. Every run decoded the pattern 10110010 after its preamble
+with no bit error, 8 bits received and the carrier at 298.9 mV (schematic). This is the
+sweep that finding R1 asked for.
+
+@@OFFSETCORNERS@@
+
+@@RXSEARCH@@
+
+7. Solver stops at clock edges
+------------------------------
+
+Clocked runs of the whole receiver still stop now and then with "timestep too small"
+at the very start of a clock edge, and ngspice then names an npn13G2 of fw_bias (Q1 or
+a Q2 unit). After a normal step onto the edge's breakpoint, the first step past it
+never converges, and the step is cut by a factor of 8 down to 6e-20 s. The stops repeat
+exactly when a run is repeated. The runs below were counted, all with the extracted
+fw_bias and reltol = 1e-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Runs
+     - trtol
+     - Finished
+     - Stopped
+   * - offset, tt, 40 samples (run B)
+     - 7
+     - 38
+     - 2 (samples 14, 27)
+   * - offset, tt, samples 1 to 16 (run C, see below)
+     - 1
+     - 16
+     - 0
+   * - offset, slow and fast, 40 samples each (X4)
+     - 7
+     - @@X4OK@@
+     - @@X4STOP@@
+   * - offset at the five crossings, 2 samples each (X1)
+     - 7
+     - 9
+     - 1 (ff_wcs sample 1)
+   * - startup at tt, slow and fast (run B), and at the crossings (X1)
+     - 7
+     - 18
+     - 0
+   * - startup at tt, slow and fast (run C)
+     - 1
+     - 2
+     - 1 (slow, 76.5 us)
+   * - startup in the copy with the planted fault dac_sink_diode
+     - 7
+     - 2
+     - 1 (slow, 81.5 us)
+   * - rx20 and rx300 at tt, slow and fast (two sign-off runs), crossings (X1),
+       mid amplitudes (X3) and phases (X2)
+     - 7
+     - 27
+     - 0
+
+Run C is the offset and startup decks of commit 8bbb3f4, which differ from this
+release's only in trtol, in scratch sign-off runs. Its offset run was ended
+after 16 samples to free the machine, and sample 14, which stops at trtol = 7, was
+among those that finished. The first cut, with a minimum-length
+clock inverter and reset switches in fw_cmp and the schematic fw_bias, stopped in 23
+of 40 offset samples at tt. Slowing those edges let all 40 finish (trtol = 1, schematic
+fw_bias), and the extracted fw_bias then stopped far more often until Magic's netlist
+got the schematic's selft=0 back (the notes in doc/notes/ give both). Copies of single
+stopped runs were changed one thing at a time, and many changes let the copy pass the
+edge where it had stopped: an ideal supply, twice the on-chip decoupling, the
+comparator removed, the schematic fw_bias, the parasitic capacitors removed, ideal
+resistors in place of rppd, or the other trtol. itl4 = 40 did not, and a host clock
+with a breakpoint every 0.2 ns along its edges passed one stopped run and not another.
+Because so many unrelated changes move a stop to another edge or another run, no
+single change was shown to remove them, and none of these was adopted for that
+purpose.
+
+The stops make two items fail, and both stay in signoff/pending with their reasons:
+offset_trimmed, which has no figure for samples 14 and 27, and the planted fault
+dac_sink_diode, whose run at slow stops before it can fail.
+
 

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import json
-import os
 import struct
 import subprocess
 from pathlib import Path
@@ -47,17 +46,6 @@ DEMO = [
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def python_exe():
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe:
-        pytest.fail("PYTHON_EXE is not set; it must name a Python with the klayout module")
-    done = subprocess.run([exe, "-c", "import klayout.db, klayout.lay"], capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"{exe} cannot import klayout: {done.stderr.strip()}")
-    return exe
-
 
 def draw(python_exe, gds, png, *args):
     return subprocess.run([python_exe, "-m", "frowake.layout_png", str(gds), str(png), *args],

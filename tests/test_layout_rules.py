@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import json
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -43,17 +42,6 @@ IND         = (27, 0)
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def python_exe():
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe:
-        pytest.fail("PYTHON_EXE is not set; it must name a Python with the klayout module")
-    done = subprocess.run([exe, "-c", "import klayout.db, klayout.lay"], capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"{exe} cannot import klayout: {done.stderr.strip()}")
-    return exe
-
 
 def box(layer, x1, y1, x2, y2):
     return [*layer, x1, y1, x2, y2]

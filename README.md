@@ -190,6 +190,11 @@ the extracted cell.
 ## 8. Open items
 
 Everything of the specification that is not built or not met yet is listed, with its
-reason, in `signoff/pending`, which the tests print. The design review's findings and the
-tests that cover them are in `doc/design_review.rst`, and each design failure met on the
-way has a note in `doc/notes/`.
+reason, in `signoff/pending`, which the tests print. Two items there come from solver
+stops rather than from the circuit: offset samples 14 and 27 at tt, and the startup run
+at slow in the copy with the planted dac sink fault, stop with "timestep too small" at
+a clock edge. doc/verification.rst (section 7) counts every stop met and what was
+tried. An open reference mirror gate, the case of finding R4, stops its run in the same
+way and is not planted. The design review's findings and the tests that cover them are
+in `doc/design_review.rst`, and each design failure met on the way has a note in
+`doc/notes/`.
