@@ -37,7 +37,9 @@ pending entry that will carry it.
        lone 0 of 1.55 us and a 00 of 5.6 us at all 8 clock alignments. Outside
        CI: rx300 with the data start over 8 clock phases at slow (make phases)
        and decoding at 50, 100 and 200 mV at slow (make midamp), recorded in
-       doc/verification.rst.
+       doc/verification.rst, all with no bit error. det - ref takes 1.25 us at
+       slow to fall below 1 mV after a 300 mV burst, against the 1.0 us set
+       here, and the decoding holds regardless.
    * - R2
      - rx20 at the slow corner with a step limit tied to the carrier needs
        about 650k points and reaches the 30-minute time-out, and CI exceeds

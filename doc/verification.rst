@@ -37,11 +37,11 @@ schematic in that sense. The runs are listed in the following table.
      - rx20 deck at slow with 50, 100 and 200 mV peak at Qd's base
    * - X4
      - offset-corners
-     - 750badd
+     - 9a149ac
      - offset at slow and fast, 40 samples each
    * - X5
      - rxsearch
-     - 750badd
+     - 9a149ac
      - 300 mV carrier through the offset search, then the 20 mV pattern, at
        tt, slow and fast
 
@@ -52,8 +52,10 @@ Run X1 took each block's shortest bench to the crossings that the specification'
 ranges allow. slow is the sign-off corner itself (ss, 1.08 V, -10 C, wcs passives).
 ss_low_hot is ss at 1.08 V and 70 C, and ff_low_hot is ff at 1.08 V and 70 C with bcs
 passives. ss_bcs is slow with bcs passives, and ff_wcs is fast (1.32 V, 70 C) with wcs
-passives. The bipolars follow the MOS process in the last two. The offset bench ran
-two mismatch samples and the others ran nominal, and its deck then had fine ramps of
+passives. The bipolars follow the MOS process in the last two. Every bench ran two
+mismatch samples, and sens and startup a nominal run as well. The table gives the
+nominal figure where there is one and the first sample's otherwise (the two samples
+of det agree within 0.02 mV and 0.02 us). The offset deck then had fine ramps of
 +/-0.7 mV in 14 us. The results are listed in the following table.
 
 .. list-table::
@@ -173,9 +175,77 @@ alignments with the clock. Every run decoded the pattern 10110010 after its prea
 with no bit error, 8 bits received and the carrier at 298.9 mV (schematic). This is the
 sweep that finding R1 asked for.
 
-@@OFFSETCORNERS@@
+5. Offset at slow and fast
+--------------------------
 
-@@RXSEARCH@@
+Run X4 ran the offset bench over 40 mismatch samples at slow and at fast. The results
+are given in the following table (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - slow
+     - fast
+   * - Samples finished, stopped
+     - 36; 9, 11, 27 and 30 stopped
+     - 37; 12, 24 and 30 stopped
+   * - Offset after calibration (mV, limit 0.5)
+     - -0.27 to +0.21, mean -0.018
+     - -0.21 to +0.15, mean -0.005
+   * - Offset before calibration, sigma (mV)
+     - 0.61
+     - 0.97
+   * - Slicing threshold (mV)
+     - 1.80 to 2.28
+     - 1.64 to 2.04
+
+Every sample that finished is within the limit, and the stops are those of section 7.
+The post of slow sample 40 first failed, because two time points of its record lay
+closer than the printed digits, so its time column repeated a value. The reader now
+keeps the later of two such samples, and the same record, read again, gives 0.27 mV.
+The trim codes, by sample number, are listed below.
+
+- slow: 1:33 2:34 3:34 4:34 5:35 6:34 7:33 8:34 10:34 12:34 13:33 14:34 15:35 16:33
+  17:30 18:34 19:33 20:32 21:33 22:32 23:33 24:33 25:32 26:33 28:31 29:33 31:31 32:34
+  33:31 34:33 35:34 36:35 37:34 38:35 39:34 40:35
+- fast: 1:34 2:34 3:32 4:34 5:34 6:34 7:32 8:33 9:41 10:34 11:32 13:35 14:35 15:36 16:32
+  17:30 18:33 19:32 20:31 21:33 22:31 23:34 25:32 26:31 27:34 28:33 29:31 31:30 32:36
+  33:29 34:33 35:33 36:37 37:34 38:36 39:33 40:38
+
+6. Carrier during the offset search
+-----------------------------------
+
+Run X5 is the rxsearch deck: the rx20 receiver with a 300 mV carrier on rf_in from 40 to
+78 us, which covers the whole offset search, followed by the 20 mV pattern. rf_in
+stays isolated from the detector until cal_done, so the search must not null the
+carrier. The results are listed in the following table (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Calibration finished (us)
+     - 78.0
+     - 78.0
+     - 78.0
+   * - Carrier at Qd's base in the pattern (mV)
+     - 19.99
+     - 20.00
+     - 19.97
+   * - Bit errors, decoded bits
+     - 0, 10110010
+     - 0, 10110010
+     - 0, 10110010
+
+Each run took 316k points and 46 CPU-minutes or less, while other runs shared the
+machine. The search carrier already starts only 5 us before the search and ends with
+it, so no shorter deck was made.
 
 7. Solver stops at clock edges
 ------------------------------
@@ -205,8 +275,8 @@ fw_bias and reltol = 1e-4.
      - 0
    * - offset, slow and fast, 40 samples each (X4)
      - 7
-     - @@X4OK@@
-     - @@X4STOP@@
+     - 73
+     - 7 (slow 9, 11, 27, 30; fast 12, 24, 30)
    * - offset at the five crossings, 2 samples each (X1)
      - 7
      - 9

@@ -36,9 +36,14 @@ def read_wrdata(path):
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns[names[0]]
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time goes back")
+    # A step shorter than the printed digits repeats a time. The later sample
+    # of such a pair is kept.
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    if len(keep) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    return {name: [values[index] for index in keep] for name, values in columns.items()}
 
 
 def column(columns, name):

@@ -233,6 +233,21 @@ def test_short_row_fails(tmp_path):
         measure.read_wrdata(path)
 
 
+def test_repeated_time_keeps_the_later_sample(tmp_path):
+    path = tmp_path / "offset.txt"
+    path.write_text("time a\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    columns = measure.read_wrdata(path)
+    assert columns["time"] == [0.0, 1e-9, 2e-9]
+    assert columns["a"] == [1.0, 3.0, 4.0]
+
+
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "offset.txt"
+    path.write_text("time a\n0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
 def test_receiver_command_end_to_end(tmp_path, monkeypatch, capsys):
     time, strobe, bit = strobe_trace(ideal_strobes("1010" + PATTERN, START - 4 * BIT, 3.5e-6), START + 12 * BIT)
     write_wrdata(tmp_path / "rx.txt", ["time", "v(rx_strobe)", "v(rx_bit)"], [time, strobe, bit])

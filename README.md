@@ -66,7 +66,7 @@ schematic. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -10 C) and fast (ff,
 Of the 40 offset samples at tt, samples 14 and 27 stopped with "timestep too small" at a
 clock edge (71.0 and 27.0 us), naming a Q2 unit of fw_bias, so the offset row has no
 figure for them and stays open in signoff/pending. The 38 that finished lie at -0.30 to
-+0.21 mV (mean -0.013 mV) with trim codes 30 to 40. Section 6 of doc/verification.rst
++0.21 mV (mean -0.013 mV) with trim codes 30 to 40. Section 7 of doc/verification.rst
 gives what was found and tried about these stops.
 
 The offset and threshold rows at slow and fast, the corner crossings, the decode at 50,
@@ -136,20 +136,30 @@ doc/fw_bias_layout.png.
 
 ## 6. CPU time
 
-Finding R2 of the design review asked for the CPU time of the longest runs. The
-following table gives ngspice's own count of points and analysis time (rusage) for one
-run of each, from run A on this machine (one thread per run).
+Finding R2 of the design review asked for the CPU time of the longest runs. `.ci/run`
+adds up ngspice's own analysis time (rusage) for every run of every bench and prints it
+with CI's wall time. The following table gives those figures from run D, `.ci/run` in a
+fresh clone of commit 0bc8042 with an empty HOME (one thread per ngspice run, faults
+included).
 
-| Run | Points | CPU time (s) | Budget (Frowake architecture, section 5) |
-|---|---|---|---|
-| rx20, slow corner | 277,440 | 1167 | 150k points, 2 to 8 min |
-| offset, tt sample 1 | 42,379 | 196 | 30k points, 0.5 to 1 min |
+| Bench | Runs | CPU-minutes, all runs | Longest run (s) | Points of the longest run |
+|---|---|---|---|---|
+| rx20 | 3 | 67.4 | 1357 | 137,794 |
+| rx300 | 3 | 70.9 | 1457 | 141,533 |
+| offset | 40 | 133.2 | 253 | 22,412 |
+| psr | 18 | 54.5 | 543 | 114,008 |
+| startup (3 clean, 3 with the planted fault) | 6 | 10.4 | 117 | 19,955 |
+| sens (both configurations) | 126 | 1.2 | 1.0 | 25 |
+| Total | 196 | 337.7 | | |
 
-Run A of `signoff run` had not finished after 83 minutes on 8 cores, when it was
-stopped with rxsearch still running, against the plan's 25 minutes. The receiver runs
-take twice the planned points, the offset samples two to five times the planned CPU
-time per point, and the rxsearch runs more than 47 CPU minutes each. rxsearch has
-since left CI. CI's wall time is printed by `.ci/run`.
+Run D took 2721 s. Three sweeps of doc/verification.rst shared the machine's 8 cores with
+it (a load of 12 to 25), which stretches both the wall time and ngspice's own CPU
+count, so these figures are high and do not show whether CI keeps to its budget of 30
+minutes on 8 cores and 200 CPU-minutes. The CI run of a landing prints the figures of an
+idle machine. The CPU count follows the load: the longest rx20 run took 820 s in an
+earlier sign-off run at a load of about 11, 1357 s here and 1867 s in run B at a load of
+about 25, with 138k to 141k points each time. The budget check stays open in
+`signoff/pending` until a run on an idle machine is recorded.
 
 ## 7. Layout
 
