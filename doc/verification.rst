@@ -55,7 +55,7 @@ passives. ss_bcs is slow with bcs passives, and ff_wcs is fast (1.32 V, 70 C) wi
 passives. The bipolars follow the MOS process in the last two. Every bench ran two
 mismatch samples, and sens and startup a nominal run as well. The table gives the
 nominal figure where there is one and the first sample's otherwise (the two samples
-of det agree within 0.02 mV and 0.02 us). The offset deck then had fine ramps of
+of det agree within 0.01 mV at 20 mV, 0.5 mV at 300 mV and 0.02 us). The offset deck then had fine ramps of
 +/-0.7 mV in 14 us. The results are listed in the following table.
 
 .. list-table::
