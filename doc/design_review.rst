@@ -136,7 +136,8 @@ pending entry that will carry it.
      - The clocked benches keep ngspice's default trtol of 7, which XSPICE
        had lowered to 1, and the offset run is shorter.
      - .ci/run prints the CPU-minutes of each bench and CI's wall time
-       (budget 30 minutes on 8 cores and 200 CPU-minutes).
+       (budget 30 minutes on 8 cores and 200 CPU-minutes). An idle run took
+       161.6 CPU-minutes and 1402 s.
    * - F5
      - The 17 offset samples that finished were all positive (mean
        +0.15 mV).

@@ -138,28 +138,25 @@ doc/fw_bias_layout.png.
 
 Finding R2 of the design review asked for the CPU time of the longest runs. `.ci/run`
 adds up ngspice's own analysis time (rusage) for every run of every bench and prints it
-with CI's wall time. The following table gives those figures from run D, `.ci/run` in a
-fresh clone of commit 0bc8042 with an empty HOME (one thread per ngspice run, faults
-included).
+with CI's wall time. The following table gives those figures from run E, `.ci/run` in a
+fresh clone of commit 722c6e2 with an empty HOME on an otherwise idle machine of 8
+cores (one thread per ngspice run, faults included). Its rows and figures equal run B's.
 
 | Bench | Runs | CPU-minutes, all runs | Longest run (s) | Points of the longest run |
 |---|---|---|---|---|
-| rx20 | 3 | 67.4 | 1357 | 137,794 |
-| rx300 | 3 | 70.9 | 1457 | 141,533 |
-| offset | 40 | 133.2 | 253 | 22,412 |
-| psr | 18 | 54.5 | 543 | 114,008 |
-| startup (3 clean, 3 with the planted fault) | 6 | 10.4 | 117 | 19,955 |
-| sens (both configurations) | 126 | 1.2 | 1.0 | 25 |
-| Total | 196 | 337.7 | | |
+| rx20 | 3 | 28.2 | 581 | 141,006 |
+| rx300 | 3 | 29.8 | 615 | 141,533 |
+| offset | 40 | 68.0 | 115 | 22,549 |
+| psr | 18 | 23.6 | 222 | 114,008 |
+| startup (3 clean, 3 with the planted fault) | 6 | 11.5 | 130 | 20,912 |
+| sens (both configurations) | 126 | 0.5 | 0.4 | 25 |
+| Total | 196 | 161.6 | | |
 
-Run D took 2721 s. Three sweeps of doc/verification.rst shared the machine's 8 cores with
-it (a load of 12 to 25), which stretches both the wall time and ngspice's own CPU
-count, so these figures are high and do not show whether CI keeps to its budget of 30
-minutes on 8 cores and 200 CPU-minutes. The CI run of a landing prints the figures of an
-idle machine. The CPU count follows the load: the longest rx20 run took 820 s in an
-earlier sign-off run at a load of about 11, 1357 s here and 1867 s in run B at a load of
-about 25, with 138k to 141k points each time. The budget check stays open in
-`signoff/pending` until a run on an idle machine is recorded.
+Run E took 1402 s, against CI's budget of 30 minutes on 8 cores and 200 CPU-minutes.
+On a 2-core machine the same 161.6 CPU-minutes come to about 81 minutes of simulation,
+within CI's limit of 2 hours. The CPU count grows with the machine's load: an earlier
+run of `.ci/run` (run D, commit 0bc8042) that shared the cores with three sweeps printed
+337.7 CPU-minutes and 2721 s for the same points.
 
 ## 7. Layout
 
