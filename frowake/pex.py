@@ -3,15 +3,15 @@
 # ==============================================================================
 
 import argparse
-import re
 import sys
 from collections import defaultdict
+
+from frowake import measure
+from frowake.post import spice_number
 
 RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
 DEVICE_MODELS = RESISTOR_MODELS | {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos",
                                    "cap_cmim", "npn13g2", "npn13g2l", "npn13g2v"}
-CAPACITANCE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class PexError(Exception):
@@ -19,10 +19,10 @@ class PexError(Exception):
 
 
 def farads(text):
-    match = CAPACITANCE.match(text)
-    if not match:
-        raise PexError(f"capacitance {text!r} is not a number")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    try:
+        return spice_number(text)
+    except measure.MeasureError as error:
+        raise PexError(f"capacitance {text!r} is not a number") from error
 
 
 # ------------------------------------------------------------------------------
