@@ -1,0 +1,52 @@
+* model_burst  One carrier burst through detector and baseband
+
+.include fw_fixture.spice
+
+* ------------------------------------------------------------------------------
+* Burst
+* ------------------------------------------------------------------------------
+* Half a bit of carrier and its discharge. An open-circuit amplitude of 8.16
+* mV gives 20 mV at Qd's base and 122 mV gives 300 mV. model.blocks reads
+* these lines.
+
+.param t_on   = 0.5u
+.param t_off  = 2.5u
+.param t_stop = 4.5u
+.param vpeak  = 8.16m
+
+.func win(t0, t1) {min(1, max(0, (time - t0)/10n)) - min(1, max(0, (time - t1)/10n))}
+benvelope env 0 V = win(t_on, t_off)
+
+* ------------------------------------------------------------------------------
+* Host, bias, detector and baseband
+* ------------------------------------------------------------------------------
+* Trim at mid code, centring and threshold cells as after calibration
+
+vsupply src 0 {vdd}
+rsupply src vdd 0.5
+xref     iref  0 fw_host_reference
+xcarrier rf_in env 0 fw_rf_source vpeak={vpeak}
+
+xbias vdd 0 iref ib_det ib_vb ib_bb ib_dac fw_bias
+xdet  vdd 0 rf_in vdd 0 ib_det ib_vb det ref fw_det
+xbb   vdd 0 det ref ib_bb ib_dac
++     vdd 0 0 0 0 0
++     0 vdd vdd vdd vdd vdd
++     vdd 0 vdd 0 out_p out_n fw_bb
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.options reltol=1e-4
+.tran 10n {t_stop} 0 50n
+
+.control
+save v(det) v(ref) v(out_p) v(out_n) v(xdet.base_d)
+set wr_singlescale
+set wr_vecnames
+run
+rusage time totiter
+wrdata model_burst.txt v(det) v(ref) v(out_p) v(out_n) v(xdet.base_d)
+.endc
+.end

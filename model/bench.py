@@ -1,0 +1,214 @@
+# ==============================================================================
+# bench.py  Model bench: block runs, agreement and word miss rate
+# ==============================================================================
+
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks
+from model import receiver
+
+WORDS          = 100_000
+CHUNK          = 25_000
+SEED           = 20261225
+VPEAK_20MV     = "8.16m"
+VPEAK_300MV    = "122m"
+OFFSET_LIMIT   = 0.5e-3
+
+# A StrongARM of this size has about 0.5 mV rms of input noise. ngspice's
+# devices are silent in transient and it has no periodic noise analysis, so
+# this share is an estimate and is not simulated.
+COMPARATOR_NOISE = 0.5e-3
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise blocks.BlockError(f"{name} is not set")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def block_runs(folder, header, netlist, jobs):
+    """Every block run at one corner, two at a time."""
+    folder = Path(folder)
+    det_folder, _ = blocks.run_deck(folder / "det", "model_det", header, netlist,
+                                    outputs=("model_det.txt",))
+    detector = blocks.conversion(det_folder)
+
+    def burst(name, vpeak):
+        path, _ = blocks.run_deck(folder / name, "model_burst", header, netlist, {"vpeak": vpeak},
+                                  outputs=("model_burst.txt",))
+        return blocks.burst(path)
+
+    def baseband():
+        path, _ = blocks.run_deck(folder / "bb", "model_bb", header, netlist,
+                                  {"vcm": f"{detector['level_v']:.6f}"},
+                                  outputs=("model_bb_dc.txt", "model_bb_ac.txt"))
+        return blocks.baseband(path)
+
+    def noise():
+        _, log = blocks.run_deck(folder / "noise", "model_noise", header, netlist)
+        return blocks.noise(log)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {
+            "burst_20mv":  pool.submit(burst, "burst_20mv", VPEAK_20MV),
+            "burst_300mv": pool.submit(burst, "burst_300mv", VPEAK_300MV),
+            "slicer":      pool.submit(blocks.slicer, folder / "slicer", header, netlist),
+            "baseband":    pool.submit(baseband),
+            "noise":       pool.submit(noise),
+            "passives":    pool.submit(blocks.passives, folder / "passives", header, netlist),
+        }
+        runs = {name: future.result() for name, future in futures.items()}
+    runs["detector"] = detector
+    return runs
+
+
+# ------------------------------------------------------------------------------
+# Model from the block runs
+# ------------------------------------------------------------------------------
+
+def build(runs, celsius):
+    vt = receiver.thermal_voltage(celsius)
+    det, passives, bb = runs["detector"], runs["passives"], runs["baseband"]
+    ideality, efficiency = receiver.fit_conversion(det["vpeak_v"], det["shift_v"], vt)
+
+    # The pair's gate loads Cf, and the measured discharge slew gives the sink
+    cf = passives["cf_f"] + bb["input_cap_f"]
+    sink = det["slew_v_per_s"] * (passives["ce_f"] + cf)
+    detector = receiver.Detector(ideality=ideality, efficiency=efficiency, vt=vt, sink=sink,
+                                 ce=passives["ce_f"], cf=cf, rf=passives["rf_ohm"])
+    baseband = receiver.Baseband(np.array(bb["input_v"]), np.array(bb["output_v"]), bb["pole_hz"])
+
+    # Noise at the comparator input, referred to det - ref
+    gain = baseband.gain_at(baseband.zero_crossing())
+    noise = float(np.hypot(runs["noise"]["out_noise_v"], COMPARATOR_NOISE) / gain)
+    model = receiver.Receiver(detector=detector, baseband=baseband,
+                              threshold=runs["slicer"]["threshold_v"],
+                              offset=runs["slicer"]["offset_v"], noise=noise)
+    return model, gain
+
+
+def agreement(model, burst, rest):
+    """Worst model error over the burst run, as a share of the transistors' swing."""
+    time = np.array(burst["time"])
+    transistor = np.array(burst["out_v"])
+    predicted = model.burst_response(time, burst["t_on"], burst["t_off"], burst["vpeak_v"], rest)
+    window = time >= burst["t_on"] - 0.2e-6
+    swing = transistor[window].max() - transistor[window].min()
+    if swing <= 0:
+        raise blocks.BlockError("the baseband output did not move in the burst run")
+    worst = np.abs(predicted[window] - transistor[window]).max()
+    return 100 * worst / swing, time, transistor, predicted
+
+
+# ------------------------------------------------------------------------------
+# Word miss rate
+# ------------------------------------------------------------------------------
+
+def miss_rate(model, vpeak, offset, words=WORDS, seed=SEED):
+    """Share of words missed at a carrier of vpeak at the base, for one offset."""
+    rng = np.random.default_rng(seed)
+    missed = 0
+    for first in range(0, words, CHUNK):
+        count = min(CHUNK, words - first)
+        sent = receiver.draw_words(rng, count)
+        onsets = rng.uniform(0, receiver.CLOCK_S, count)
+        decisions = model.decisions(sent, onsets, vpeak, receiver.frame_clocks(), offset, rng)
+        strobes, bits = receiver.recover(decisions)
+        missed += int(receiver.word_misses(strobes, bits, sent).sum())
+    return missed / words, missed
+
+
+def worst_miss_rate(model, vpeak, words=WORDS):
+    """Worst miss rate with the residual offset at either sign.
+
+    A part that passes the offset row can hold any residual up to its limit,
+    so both signs are run at the larger of that limit and the block run's.
+    """
+    residual = max(OFFSET_LIMIT, abs(model.offset))
+    rates = {sign: miss_rate(model, vpeak, sign * residual, words)[0] for sign in (1, -1)}
+    return max(rates.values()), residual
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.bench")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--words", type=int, default=WORDS)
+    args = parser.parse_args(argv)
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    celsius = float(environment("SIGNOFF_TEMP"))
+    corner = environment("SIGNOFF_CORNER")
+
+    runs = block_runs(folder, header, netlist, args.jobs)
+    model, gain = build(runs, celsius)
+    det = runs["detector"]
+    fitted = receiver.conversion(det["vpeak_v"], model.detector.ideality, model.detector.efficiency,
+                                 model.detector.vt)
+
+    figures = {}
+    curves = {}
+    for name in ("20mv", "300mv"):
+        worst, time, transistor, predicted = agreement(model, runs[f"burst_{name}"], det["rest_v"])
+        figures[f"agree_{name}_pct"] = worst
+        curves[name] = {"time_us": (1e6 * time).tolist(), "transistor_mv": (1e3 * transistor).tolist(),
+                        "model_mv": (1e3 * predicted).tolist(), "worst_pct": worst}
+
+    vpeak = runs["burst_20mv"]["vpeak_v"]
+    rate, residual = worst_miss_rate(model, vpeak, args.words)
+    figures["word_miss_rate"] = rate
+
+    parameters = {
+        "ideality": model.detector.ideality, "efficiency": model.detector.efficiency,
+        "vt_v": model.detector.vt, "sink_a": model.detector.sink, "ce_f": model.detector.ce,
+        "cf_f": model.detector.cf, "rf_ohm": model.detector.rf,
+        "bb_pole_hz": model.baseband.pole_hz, "bb_gain": gain,
+        "threshold_v": model.threshold, "offset_v": model.offset, "offset_run_v": residual,
+        "noise_v": model.noise, "det_noise_v": runs["noise"]["det_noise_v"],
+        "out_noise_v": runs["noise"]["out_noise_v"], "comparator_noise_v": COMPARATOR_NOISE,
+        "vpeak_20mv_v": vpeak, "trim_code": runs["slicer"]["trim_code"],
+    }
+    record = {
+        "corner": corner, "label": "model", "words": args.words, "seed": SEED,
+        "conversion": {"vpeak_mv": [1e3 * v for v in det["vpeak_v"]],
+                       "transistor_mv": [1e3 * v for v in det["shift_v"]],
+                       "model_mv": (1e3 * fitted).tolist()},
+        "agreement": curves, "word_miss_rate": rate, "parameters": parameters,
+        "baseband": {"input_mv": [1e3 * v for v in runs["baseband"]["input_v"]],
+                     "output_mv": [1e3 * v for v in runs["baseband"]["output_v"]]},
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+    slim = {"generator": f"python3 -m model.bench at {corner}, as the model bench's run",
+            "corner": corner, "parameters": parameters, "baseband": record["baseband"]}
+    (folder / "parameters.json").write_text(json.dumps(slim, indent=1))
+
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    print("noise_v is an estimate from .noise and an assumed comparator share")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.BlockError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,278 @@
+# ==============================================================================
+# blocks.py  Block runs that give the receiver model its parameters
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from frowake import measure
+from frowake.post import read_params, spice_number
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LEAF_CELLS = ("fw_bias", "fw_det", "fw_bb", "fw_cmp")
+RUN_TIMEOUT = 3600
+
+# ngspice goes on after some of these, so its exit status alone is not enough
+FAILURES = ("timestep too small", "error:", "fatal", "aborted", "doanalyses",
+            "singular matrix", "no such vector", "not found")
+
+
+class BlockError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck_text(bench, header, netlist, params=None):
+    """A bench deck with the corner's header and netlist in place of its own cells."""
+    lines = [f"* {bench} for the receiver model",
+             f".include {header}",
+             f".include {netlist}"]
+    body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+    params = dict(params or {})
+    for line in body:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include:
+            path = (BENCHES / include.group(1)).resolve()
+            if path.stem in LEAF_CELLS:
+                continue
+            line = f".include {path}"
+        setting = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if setting and setting.group(1).lower() in params:
+            name = setting.group(1).lower()
+            line = f".param {name} = {params.pop(name)}"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    if params:
+        raise BlockError(f"{bench} has no .param {', '.join(sorted(params))}")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, bench, header, netlist, params=None, outputs=()):
+    """Run one deck in its own folder and return the folder and ngspice's log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text(bench, header, netlist, params))
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=RUN_TIMEOUT)
+    except FileNotFoundError as error:
+        raise BlockError("ngspice is not on PATH") from error
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    lowered = log.lower()
+    for failure in FAILURES:
+        if failure in lowered:
+            raise BlockError(f"{bench} in {folder}: ngspice reported '{failure}'")
+    if result.returncode != 0:
+        raise BlockError(f"{bench} in {folder}: ngspice exited {result.returncode}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise BlockError(f"{bench} in {folder}: no {name}")
+    return folder, log
+
+
+def printed(log, name):
+    """The value of a 'name = number' line that ngspice printed, exactly once."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BlockError(f"expected one '{name} =' line, found {len(found)}")
+    return spice_number(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Detector conversion and discharge
+# ------------------------------------------------------------------------------
+
+SETTLED_WINDOW = 0.3e-6
+
+
+def conversion(folder):
+    """Carrier amplitude at Qd's base against det - ref, and the discharge slew."""
+    folder = Path(folder)
+    params = read_params(folder / "run.sp")
+    first = spice_number(params["t_first"])
+    burst = spice_number(params["t_burst"])
+    space = spice_number(params["t_space"])
+    stop = spice_number(params["t_stop"])
+    columns = measure.read_wrdata(str(folder / "model_det.txt"))
+    time = columns[next(iter(columns))]
+    difference = [a - b for a, b in zip(measure.column(columns, "det"), measure.column(columns, "ref"))]
+    base = measure.column(columns, "xdet.base_d")
+
+    rest = measure.average(time, difference, first - 0.3e-6, first - 0.05e-6)
+    level = measure.average(time, measure.column(columns, "det"), first - 0.3e-6, first - 0.05e-6)
+    amplitudes, shifts = [], []
+    for index in range(4):
+        end = first + index * space + burst
+        shifts.append(measure.average(time, difference, end - SETTLED_WINDOW, end) - rest)
+        amplitudes.append(measure.peak_to_peak(time, base, end - SETTLED_WINDOW, end) / 2)
+
+    # Slew of the last discharge, between 80 % and 40 % of its shift
+    end = first + 3 * space + burst
+    high = measure.fall_time(time, difference, end, stop, rest + 0.8 * shifts[-1])
+    low = measure.fall_time(time, difference, end, stop, rest + 0.4 * shifts[-1])
+    if low <= high:
+        raise BlockError("the discharge did not fall from 80 % to 40 % of its shift")
+    slew = 0.4 * shifts[-1] / (low - high)
+    return {"rest_v": rest, "level_v": level, "vpeak_v": amplitudes, "shift_v": shifts, "slew_v_per_s": slew}
+
+
+# ------------------------------------------------------------------------------
+# Burst through detector and baseband
+# ------------------------------------------------------------------------------
+
+def burst(folder):
+    folder = Path(folder)
+    params = read_params(folder / "run.sp")
+    t_on, t_off = spice_number(params["t_on"]), spice_number(params["t_off"])
+    columns = measure.read_wrdata(str(folder / "model_burst.txt"))
+    time = columns[next(iter(columns))]
+    out = [a - b for a, b in zip(measure.column(columns, "out_p"), measure.column(columns, "out_n"))]
+    base = measure.column(columns, "xdet.base_d")
+    vpeak = measure.peak_to_peak(time, base, t_off - SETTLED_WINDOW, t_off) / 2
+    return {"t_on": t_on, "t_off": t_off, "time": time, "out_v": out, "vpeak_v": vpeak}
+
+
+# ------------------------------------------------------------------------------
+# Baseband
+# ------------------------------------------------------------------------------
+
+def baseband(folder):
+    """Large-signal transfer, output pole and input capacitance of the baseband."""
+    folder = Path(folder)
+    dc = measure.read_wrdata(str(folder / "model_bb_dc.txt"))
+    sweep = dc[next(iter(dc))]
+    out = [a - b for a, b in zip(measure.column(dc, "out_p"), measure.column(dc, "out_n"))]
+    if len(sweep) < 10 or any(b <= a for a, b in zip(sweep, sweep[1:])):
+        raise BlockError("the baseband's dc sweep is not a rising sweep")
+
+    ac = measure.read_wrdata(str(folder / "model_bb_ac.txt"))
+    frequency = ac[next(iter(ac))]
+    magnitude = measure.column(ac, "out_mag")
+    capacitance = measure.column(ac, "in_cap")
+    corner = None
+    for f0, f1, m0, m1 in zip(frequency, frequency[1:], magnitude, magnitude[1:]):
+        target = magnitude[0] / math.sqrt(2)
+        if m0 >= target > m1:
+            corner = f0 * (f1 / f0) ** (math.log(m0 / target) / math.log(m0 / m1))
+            break
+    if corner is None:
+        raise BlockError("the baseband's response never falls by 3 dB")
+    low = [c for f, c in zip(frequency, capacitance) if f <= 1e6]
+    if not low:
+        raise BlockError("no input capacitance below 1 MHz")
+    return {"input_v": sweep, "output_v": out, "pole_hz": corner,
+            "input_cap_f": low[-1], "gain": magnitude[0]}
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def noise(log):
+    return {"det_noise_v": 1e-6 * printed(log, "det_noise_uv"),
+            "out_noise_v": 1e-6 * printed(log, "out_noise_uv")}
+
+
+# ------------------------------------------------------------------------------
+# Detector passives
+# ------------------------------------------------------------------------------
+# Ce, Cf and Rf are measured alone at the corner, with the sizes that the
+# corner's netlist gives them, and the wire loads are added to their nodes.
+
+PASSIVES = {"ce": "xce_d", "cf": "xcf_d", "rf": "xrf_d"}
+WIRES = {"ce": "cwemit_d", "cf": "cwdet"}
+
+
+def detector_lines(netlist):
+    """Device lines of fw_det in a netlist, with continuation lines joined."""
+    lines, inside = [], False
+    for raw in Path(netlist).read_text().splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".subckt fw_det "):
+            inside = True
+            continue
+        if inside and lowered.startswith(".ends"):
+            break
+        if not inside or not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.split(";")[0].strip())
+    if not lines:
+        raise BlockError(f"no fw_det in {netlist}")
+    return {line.split()[0].lower(): line for line in lines}
+
+
+def passives_deck(header, netlist):
+    devices = detector_lines(netlist)
+    lines = ["* passives of the detector for the receiver model", f".include {header}"]
+    for name, device in PASSIVES.items():
+        if device not in devices:
+            raise BlockError(f"fw_det has no {device}")
+        fields = devices[device].split()
+        sizes = " ".join(field for field in fields if "=" in field)
+        model = next(field for field in fields[1:] if "=" not in field and field.lower() in ("rppd", "cap_cmim"))
+        if name.startswith("r"):
+            lines += [f"v{name} {name} 0 dc 1", f"x{name} {name} 0 0 {model} {sizes}"]
+        else:
+            lines += [f"v{name} {name} 0 dc 0 ac 1", f"x{name} {name} 0 {model} {sizes}"]
+    lines += [".control", "op", "print 1/abs(i(vrf))", "ac lin 1 1meg 1meg",
+              "print abs(imag(i(vce)))/(2*pi*1e6) abs(imag(i(vcf)))/(2*pi*1e6)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def passives(folder, header, netlist):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(passives_deck(header, netlist))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=RUN_TIMEOUT)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or "error" in log.lower():
+        raise BlockError(f"the passives run in {folder} failed")
+    values = {}
+    for key, pattern in (("rf", r"1/abs\(i\(vrf\)\)\s*=\s*(\S+)"),
+                         ("ce", r"abs\(imag\(i\(vce\)\)\)/\(2\*pi\*1e6\)\s*=\s*(\S+)"),
+                         ("cf", r"abs\(imag\(i\(vcf\)\)\)/\(2\*pi\*1e6\)\s*=\s*(\S+)")):
+        found = re.findall(pattern, log, re.IGNORECASE)
+        if len(found) != 1:
+            raise BlockError(f"the passives run printed no single value of {key}")
+        values[key] = spice_number(found[0])
+
+    devices = detector_lines(netlist)
+    for key, wire in WIRES.items():
+        if wire in devices:
+            values[key] += spice_number(devices[wire].split()[3])
+    return {"ce_f": values["ce"], "cf_f": values["cf"], "rf_ohm": values["rf"]}
+
+
+# ------------------------------------------------------------------------------
+# Calibrated slicer
+# ------------------------------------------------------------------------------
+
+def slicer(folder, header, netlist):
+    """Residual offset and threshold of the calibrated slicer, from the offset bench."""
+    folder, _ = run_deck(folder, "offset", header, netlist, outputs=("offset.txt",))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run(["python3", "-m", "frowake.post", "offset"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    (folder / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BlockError(f"the offset post-processing in {folder} failed")
+    offset = printed(result.stdout, "offset_signed_mv")
+    threshold = printed(result.stdout, "threshold_mv")
+    if abs(offset) >= 999 or threshold >= 999:
+        raise BlockError("the calibrated slicer gave no offset or threshold")
+    return {"offset_v": 1e-3 * offset, "threshold_v": 1e-3 * threshold,
+            "trim_code": printed(result.stdout, "trim_code")}

@@ -1,0 +1,77 @@
+# ==============================================================================
+# streams.py  Comparator decision streams for the logic testbench
+# ==============================================================================
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import receiver
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = ROOT / "tests" / "cases" / "logic" / "model_tt.json"
+SEED = 7
+ALIGNMENTS = 8
+WORDS_PER_ALIGNMENT = 4
+RANDOM_ONSETS = 32
+AMPLITUDES = {"20mv": 0.020, "300mv": 0.300}
+
+
+def load(path):
+    """A Receiver from the parameters and baseband transfer that model.bench wrote."""
+    try:
+        record = json.loads(Path(path).read_text())
+        values = record["parameters"]
+        detector = receiver.Detector(ideality=values["ideality"], efficiency=values["efficiency"],
+                                     vt=values["vt_v"], sink=values["sink_a"], ce=values["ce_f"],
+                                     cf=values["cf_f"], rf=values["rf_ohm"])
+        baseband = receiver.Baseband(1e-3 * np.array(record["baseband"]["input_mv"]),
+                                     1e-3 * np.array(record["baseband"]["output_mv"]),
+                                     values["bb_pole_hz"])
+        return receiver.Receiver(detector=detector, baseband=baseband, threshold=values["threshold_v"],
+                                 offset=values["offset_v"], noise=values["noise_v"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"cannot read model parameters from {path}: {error}") from error
+
+
+def frames(model, vpeak, rng):
+    """Sent bits, the model's strobed bits and the decisions of each frame."""
+    alignments = np.repeat(np.arange(ALIGNMENTS) * receiver.CLOCK_S / ALIGNMENTS, WORDS_PER_ALIGNMENT)
+    onsets = np.concatenate([alignments, rng.uniform(0, receiver.CLOCK_S, RANDOM_ONSETS)])
+    sent = receiver.draw_words(rng, len(onsets))
+    decisions = model.decisions(sent, onsets, vpeak, receiver.frame_clocks(), model.offset, rng)
+    strobes, bits = receiver.recover(decisions)
+    recovered = receiver.strobed_bits(strobes, bits)
+    for row in range(len(onsets)):
+        yield ("".join("1" if bit else "0" for bit in sent[row]), recovered[row] or "-",
+               "".join("1" if bit else "0" for bit in decisions[row]), onsets[row])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.streams")
+    parser.add_argument("--params", default=str(PARAMETERS))
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+
+    model = load(args.params)
+    rng = np.random.default_rng(SEED)
+    lines = [f"# Comparator decisions from model.streams (seed {SEED}), parameters {Path(args.params).name}",
+             "# frame SENT MODEL DECISIONS, one decision per clock"]
+    for name, vpeak in AMPLITUDES.items():
+        lines.append(f"# {name}: {ALIGNMENTS} clock alignments of {WORDS_PER_ALIGNMENT} words, "
+                     f"then {RANDOM_ONSETS} random onsets")
+        for sent, recovered, decisions, onset in frames(model, vpeak, rng):
+            lines.append(f"frame {sent} {recovered} {decisions}")
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, OSError) as error:
+        print(f"model.streams failed: {error}", file=sys.stderr)
+        sys.exit(1)
