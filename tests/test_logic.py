@@ -82,6 +82,80 @@ def test_search_heavy_msb(bench):
 
 
 # ------------------------------------------------------------------------------
+# Decision streams
+# ------------------------------------------------------------------------------
+
+DIRECTED = ROOT / "tests" / "cases" / "logic" / "frames_directed.txt"
+
+
+def frame_lines():
+    lines = DIRECTED.read_text().splitlines()
+    return lines, [index for index, line in enumerate(lines) if line.startswith("frame ")]
+
+
+def run_streams(image, path):
+    return run_bench(image, "+test=streams", f"+streams={path}")
+
+
+def test_streams_directed(bench):
+    text = run_streams(bench, DIRECTED)
+    assert reported(text, "frames") == 6, text
+    assert reported(text, "word_misses") == 0, text
+    assert reported(text, "model_mismatches") == 0, text
+    assert reported(text, "failures") == 0, text
+
+
+# One frame with a wrong MODEL, one whose SENT the logic cannot match and a
+# silent frame that strobes nothing
+def test_streams_count_each_disagreement(bench, tmp_path):
+    lines, frames = frame_lines()
+    keyword, sent, model, decisions = lines[frames[0]].split()
+    lines[frames[0]] = " ".join([keyword, sent, model[:-1] + "1", decisions])
+    keyword, sent, model, decisions = lines[frames[1]].split()
+    lines[frames[1]] = " ".join([keyword, sent[:-1] + "1", model, decisions])
+    lines.append("frame 10101111000011110000 - " + "0" * 100)
+    path = tmp_path / "disagree.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    text = run_streams(bench, path)
+    assert reported(text, "frames") == 7, text
+    assert reported(text, "model_mismatches") == 1, text
+    assert reported(text, "word_misses") == 2, text
+    assert reported(text, "failures") == 3, text
+
+
+GARBLED = {
+    "keyword":   lambda fields: ["frames"] + fields[1:],
+    "short":     lambda fields: [fields[0], fields[1][:-1]] + fields[2:],
+    "preamble":  lambda fields: [fields[0], "0110" + fields[1][4:]] + fields[2:],
+    "model":     lambda fields: fields[:2] + [fields[2] + "x"] + fields[3:],
+    "decision":  lambda fields: fields[:3] + [fields[3][:40] + "2" + fields[3][41:]],
+    "missing":   lambda fields: fields[:3],
+    "extra":     lambda fields: fields + ["0"],
+    "lead":      lambda fields: fields[:3] + ["0000011" + fields[3][7:]],
+    "tail":      lambda fields: fields[:3] + [fields[3][:-60]],
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLED))
+def test_streams_garbled_line_fails(bench, tmp_path, garble):
+    lines, frames = frame_lines()
+    lines[frames[2]] = " ".join(GARBLED[garble](lines[frames[2]].split()))
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    text = run_streams(bench, path)
+    assert f"FAIL streams line {frames[2] + 1}:" in text, text
+    assert reported(text, "failures") >= 1, text
+
+
+def test_streams_without_frames_fails(bench, tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("# no frames\n\n")
+    assert reported(run_streams(bench, path), "failures") == 1
+
+
+# ------------------------------------------------------------------------------
 # Synthesis
 # ------------------------------------------------------------------------------
 

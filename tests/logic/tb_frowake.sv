@@ -35,6 +35,7 @@ module tb_frowake;
   localparam integer MODE_STREAM = 1;
   localparam integer MODE_FIXED  = 2;
   localparam integer MODE_LIST   = 3;
+  localparam integer MODE_FILE   = 4;
 
   // ----------------------------------------------------------------------------
   // Device under test
@@ -109,6 +110,7 @@ module tb_frowake;
         cmp = (list_index < 256) ? level_list[list_index] : 1'b0;
         list_index++;
       end
+      MODE_FILE:   ;  // set by test_streams
       default:     cmp = fixed_level;
     endcase
 
@@ -544,6 +546,189 @@ module tb_frowake;
   endtask
 
   // ----------------------------------------------------------------------------
+  // Decision streams from a file
+  // ----------------------------------------------------------------------------
+
+  localparam real    CMP_DELAY  = 50.0;
+  localparam integer WORD_BITS  = 20;
+  localparam integer LEAD_ZEROS = 8;
+  localparam integer IDLE_ZEROS = 72;
+
+  integer frames           = 0;
+  integer word_misses      = 0;
+  integer model_mismatches = 0;
+  integer stray_strobes    = 0;
+  logic   frame_open       = 1'b0;
+  string  frame_seen;
+
+  function automatic logic all_bits(input string text);
+    if (text.len() == 0)
+      return 1'b0;
+    for (int i = 0; i < text.len(); i++)
+      if (text[i] != "0" && text[i] != "1")
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
+  function automatic integer zeros_at(input string text, input logic from_end);
+    integer count;
+    count = 0;
+    while (count < text.len() && text[from_end ? text.len() - 1 - count : count] == "0")
+      count++;
+    return count;
+  endfunction
+
+  // Empty for a well-formed frame line
+  function automatic string frame_error(input integer fields, input string keyword,
+                                        input string sent, input string model,
+                                        input string decisions);
+    if (fields != 4 || keyword != "frame")
+      return "not of the form frame SENT MODEL DECISIONS";
+    if (sent.len() != WORD_BITS || !all_bits(sent) || sent.substr(0, 3) != "1010")
+      return "SENT is not 20 bits starting with the preamble 1010";
+    if (model != "-" && !all_bits(model))
+      return "MODEL is neither bits nor -";
+    if (!all_bits(decisions))
+      return "DECISIONS holds a character other than 0 and 1";
+    if (zeros_at(decisions, 1'b0) < LEAD_ZEROS)
+      return "DECISIONS starts with fewer than 8 zeros";
+    if (zeros_at(decisions, 1'b1) < IDLE_ZEROS)
+      return "DECISIONS ends with fewer than 72 zeros";
+    return "";
+  endfunction
+
+  task automatic log_stream_strobe;
+    if ($isunknown(rx_strobe)) begin
+      $display("unknown rx_strobe at %0.1f ns", $realtime);
+      failures++;
+    end else if (rx_strobe && frame_open) begin
+      if (rx_bit === 1'b1)
+        frame_seen = {frame_seen, "1"};
+      else if (rx_bit === 1'b0)
+        frame_seen = {frame_seen, "0"};
+      else
+        frame_seen = {frame_seen, "x"};
+    end else if (rx_strobe) begin
+      $display("FAIL streams: strobe outside every frame at %0.1f ns", $realtime);
+      stray_strobes++;
+    end
+  endtask
+
+  task automatic judge_frame(input integer line_number, input string sent,
+                             input string model);
+    string seen;
+    seen = frame_seen;
+    if (seen.len() == 0)
+      seen = "-";
+    frames++;
+    if (seen != model) begin
+      $display("FAIL streams line %0d: strobed %0s, model %0s", line_number, seen, model);
+      model_mismatches++;
+    end
+    if (frame_seen.len() < WORD_BITS || frame_seen.substr(0, WORD_BITS - 1) != sent) begin
+      $display("FAIL streams line %0d: word %0s missed, strobed %0s", line_number, sent, seen);
+      word_misses++;
+    end
+  endtask
+
+  // The logic samples a decision at the edge after it is placed, so the
+  // strobe read just after the first edge of a frame still belongs to the
+  // frame before. Frames are told apart by this clock count alone.
+  task automatic test_streams;
+    logic [8*1024-1:0] path;
+    integer handle;
+    integer fields;
+    integer line_number;
+    integer frame_line;
+    string  line;
+    string  keyword;
+    string  sent;
+    string  model;
+    string  decisions;
+    string  extra;
+    string  reason;
+    string  frame_sent;
+    string  frame_model;
+
+    set_weights(100);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+
+    if (!$value$plusargs("streams=%s", path)) begin
+      $display("FAIL streams: no +streams=FILE given");
+      failures++;
+      return;
+    end
+    handle = $fopen(path, "r");
+    if (handle == 0) begin
+      $display("FAIL streams: cannot open %0s", path);
+      failures++;
+      return;
+    end
+
+    calibrate;
+    mode        = MODE_FILE;
+    cmp         = 1'b0;
+    line_number = 0;
+
+    // Frames back to back, one decision per clock
+    while ($fgets(line, handle) > 0) begin
+      line_number++;
+      if (line.len() > 0 && line[0] == "#")
+        continue;
+      keyword = "";
+      extra   = "";
+      fields  = $sscanf(line, "%s %s %s %s %s", keyword, sent, model, decisions, extra);
+      if (fields <= 0)
+        continue;
+      reason = frame_error(fields, keyword, sent, model, decisions);
+      if (reason != "") begin
+        $display("FAIL streams line %0d: %0s", line_number, reason);
+        failures++;
+        break;
+      end
+
+      for (int k = 0; k < decisions.len(); k++) begin
+        @(posedge clk) #1;
+        log_stream_strobe;
+        if (k == 0) begin
+          if (frame_open)
+            judge_frame(frame_line, frame_sent, frame_model);
+          frame_open  = 1'b1;
+          frame_seen  = "";
+          frame_line  = line_number;
+          frame_sent  = sent;
+          frame_model = model;
+        end
+        #(CMP_DELAY - 1.0) cmp = (decisions[k] == "1");
+      end
+    end
+    $fclose(handle);
+
+    // Last decision, then strobes after every frame
+    for (int k = 0; k < IDLE_ZEROS + 8; k++) begin
+      @(posedge clk) #1;
+      log_stream_strobe;
+      if (k == 0 && frame_open) begin
+        judge_frame(frame_line, frame_sent, frame_model);
+        frame_open = 1'b0;
+      end
+      #(CMP_DELAY - 1.0) cmp = 1'b0;
+    end
+
+    if (frames == 0) begin
+      $display("FAIL streams: no frame read from %0s", path);
+      failures++;
+    end
+    failures += word_misses + model_mismatches + stray_strobes;
+    $display("%-28s %0d frames  %s", "decision streams", frames, failures ? "FAIL" : "ok");
+    $display("frames = %0d", frames);
+    $display("word_misses = %0d", word_misses);
+    $display("model_mismatches = %0d", model_mismatches);
+    $display("stray_strobes = %0d", stray_strobes);
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Test selection
   // ----------------------------------------------------------------------------
 
@@ -565,6 +750,7 @@ module tb_frowake;
     else if (test == "weak")     test_weak;
     else if (test == "silent")   test_silent;
     else if (test == "midreset") test_reset_during_reception;
+    else if (test == "streams")  test_streams;
     else begin
       $display("unknown test %0s", test);
       failures++;
