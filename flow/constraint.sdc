@@ -1,0 +1,39 @@
+# ==============================================================================
+# constraint.sdc  frowake_ctrl on the 2 MHz host clock
+# ==============================================================================
+
+current_design frowake_ctrl
+
+set clk_period 500.0
+set io_delay   [expr {0.2 * $clk_period}]
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+# The kit's buffers in the analog top drive every input and load every output.
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n cmp thr}]
+set_load 0.01 [all_outputs]
+
+# The comparator resolves within 50 ns of the rising edge, and may change as
+# early as the edge itself.
+set_input_delay -clock clk -max 50.0 [get_ports cmp]
+set_input_delay -clock clk -min 0.0  [get_ports cmp]
+
+set_input_delay  -clock clk -max $io_delay [get_ports {rst_n thr}]
+set_input_delay  -clock clk -min 0.0       [get_ports {rst_n thr}]
+set_output_delay -clock clk -max $io_delay [all_outputs]
+set_output_delay -clock clk -min 0.0       [all_outputs]
+
+# ------------------------------------------------------------------------------
+# Derates
+# ------------------------------------------------------------------------------
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
