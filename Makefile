@@ -10,7 +10,7 @@ BUILD    := build
 
 RTL      := rtl/frowake_cosim.sv rtl/frowake_ctrl.sv
 
-.PHONY: all check rx20 rxsearch logic cpu rules clean
+.PHONY: all check rx20 rxsearch logic flow cpu rules clean
 
 all: $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc layout
 
@@ -39,7 +39,11 @@ $(BUILD)/frowake_cosim.inc: $(BUILD)/frowake_cosim.vvp
 	  '+ sim_args=["$(CURDIR)/$<"] delay=10p' > $@
 
 logic:
-	python3 -m pytest -q tests/test_logic.py
+	python3 -m pytest -q tests/test_logic.py tests/test_logic_command.py
+
+# frowake_ctrl through the stock OpenROAD flow, outside sign-off
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # ------------------------------------------------------------------------------
 # Main job: the 20 mV receiver run at the typical corner
@@ -69,9 +73,9 @@ MID_PEAKS := 20.4m,40.8m,81.6m
 # Data start over 8 phases of the 500 ns clock
 PHASES    := 80.13u,80.1925u,80.255u,80.3175u,80.38u,80.4425u,80.505u,80.5675u
 
-.PHONY: sweeps crossings midamp phases offset-corners
+.PHONY: sweeps crossings midamp phases offset-corners missrate
 
-sweeps: crossings midamp phases offset-corners rxsearch
+sweeps: crossings midamp phases offset-corners rxsearch missrate
 
 crossings: all | $(SWEEPS)
 	@status=0; \
@@ -101,6 +105,14 @@ offset-corners: all | $(SWEEPS)
 rxsearch: all | $(SWEEPS)
 	$(SIM) signoff/frowake.toml rxsearch --corner tt,slow,fast \
 	  --out $(SWEEPS)/rxsearch 2>&1 | tee $(SWEEPS)/rxsearch.log
+
+# The model's word miss rate from 15 to 30 mV at the fast corner, where the
+# detector's signal is smallest against the threshold
+missrate: all | $(SWEEPS)
+	$(SIM) signoff/frowake.toml model --corner fast \
+	  --out $(SWEEPS)/missrate-runs 2>&1 | tee $(SWEEPS)/missrate-runs.log
+	python3 -m model.missrate --params $(SWEEPS)/missrate-runs/spec/model/fast/parameters.json \
+	  --out $(SWEEPS)/missrate.csv 2>&1 | tee $(SWEEPS)/missrate.log
 
 $(SWEEPS):
 	mkdir -p $@

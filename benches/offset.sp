@@ -44,11 +44,11 @@ bdet    det_src 0 V = {vcm} + v(ramp)/2
 bref    ref_src 0 V = {vcm} - v(ramp)/2
 redet   det_src emit_d 26k
 cedet   emit_d  0      0.5p
-rfdet   emit_d  det    159k
+rfdet   emit_d  det    70k
 cfdet   det     0      1p
 reref   ref_src emit_r 26k
 ceref   emit_r  0      0.5p
-rfref   emit_r  ref    159k
+rfref   emit_r  ref    70k
 cfref   ref     0      1p
 
 * ------------------------------------------------------------------------------

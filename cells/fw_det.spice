@@ -51,7 +51,7 @@ XMsk_r   emit_r   ib_det    vss  vss  sg13_lv_nmos w=18u l=16u ng=9 as=3.72p ad=
 * ------------------------------------------------------------------------------
 * Output filters
 * ------------------------------------------------------------------------------
-* 159 kOhm with 1.0 pF, 1 MHz
+* 70 kOhm of rppd with 1.0 pF, a pole near 2.3 MHz
 XRf_d    emit_d   det       vss  rppd w=0.5u l=137.6u
 XRf_r    emit_r   ref       vss  rppd w=0.5u l=137.6u
 XCf_d    det      vss       cap_cmim w=26u l=26u

@@ -12,16 +12,23 @@ POINTS = re.compile(r"^No\. of Data Rows : (\d+)\s*$", re.MULTILINE)
 
 
 def bench_times(root):
-    """{bench: [(seconds, points) of each run]} from every run.log under root/.../spec/BENCH/RUN."""
+    """{bench: [(seconds, points) of each run]} from every run.log under root/.../spec/BENCH/RUN.
+
+    A command bench keeps its own runs one level further down, in
+    spec/BENCH/RUN/BLOCK.
+    """
     times = {}
     missing = []
     for folder, _, files in os.walk(root):
         if "run.log" not in files:
             continue
         parts = os.path.normpath(folder).split(os.sep)
-        if len(parts) < 3 or parts[-3] != "spec":
+        if "spec" not in parts:
             continue
-        bench = parts[-2]
+        depth = len(parts) - 1 - parts[::-1].index("spec")
+        if len(parts) - depth not in (3, 4):
+            continue
+        bench = parts[depth + 1]
         with open(os.path.join(folder, "run.log"), errors="replace") as handle:
             text = handle.read()
         found = TIME.findall(text)

@@ -54,7 +54,13 @@ def block_runs(folder, header, netlist, jobs):
         path, _ = blocks.run_deck(folder / "bb", "model_bb", header, netlist,
                                   {"vcm": f"{detector['level_v']:.6f}"},
                                   outputs=("model_bb_dc.txt", "model_bb_ac.txt"))
-        return blocks.baseband(path)
+        result = blocks.baseband(path)
+        rest = np.interp(0.0, result["input_v"], result["output_common_v"])
+        path, _ = blocks.run_deck(folder / "bb_load", "model_bb_load", header, netlist,
+                                  {"vcm": f"{detector['level_v']:.6f}", "cm": f"{rest:.6f}"},
+                                  outputs=("model_bb_load.txt",))
+        result.update(blocks.baseband_load(path))
+        return result
 
     def noise():
         _, log = blocks.run_deck(folder / "noise", "model_noise", header, netlist)
@@ -64,7 +70,8 @@ def block_runs(folder, header, netlist, jobs):
         futures = {
             "burst_20mv":  pool.submit(burst, "burst_20mv", VPEAK_20MV),
             "burst_300mv": pool.submit(burst, "burst_300mv", VPEAK_300MV),
-            "slicer":      pool.submit(blocks.slicer, folder / "slicer", header, netlist),
+            "calibrated":  pool.submit(blocks.calibrated, folder / "trim", header, netlist,
+                                       detector["level_v"]),
             "baseband":    pool.submit(baseband),
             "noise":       pool.submit(noise),
             "passives":    pool.submit(blocks.passives, folder / "passives", header, netlist),
@@ -88,14 +95,15 @@ def build(runs, celsius):
     sink = det["slew_v_per_s"] * (passives["ce_f"] + cf)
     detector = receiver.Detector(ideality=ideality, efficiency=efficiency, vt=vt, sink=sink,
                                  ce=passives["ce_f"], cf=cf, rf=passives["rf_ohm"])
-    baseband = receiver.Baseband(np.array(bb["input_v"]), np.array(bb["output_v"]), bb["pole_hz"])
+    baseband = receiver.Baseband.from_runs(bb["inputs_v"], bb["outputs_v"], bb["current_a"],
+                                           bb["pole_hz"])
 
     # Noise at the comparator input, referred to det - ref
-    gain = baseband.gain_at(baseband.zero_crossing())
+    gain = bb["gain"]
     noise = float(np.hypot(runs["noise"]["out_noise_v"], COMPARATOR_NOISE) / gain)
     model = receiver.Receiver(detector=detector, baseband=baseband,
-                              threshold=runs["slicer"]["threshold_v"],
-                              offset=runs["slicer"]["offset_v"], noise=noise)
+                              threshold=runs["calibrated"]["threshold_v"],
+                              offset=runs["calibrated"]["offset_v"], noise=noise, gain=gain)
     return model, gain
 
 
@@ -178,11 +186,12 @@ def main(argv=None):
         "ideality": model.detector.ideality, "efficiency": model.detector.efficiency,
         "vt_v": model.detector.vt, "sink_a": model.detector.sink, "ce_f": model.detector.ce,
         "cf_f": model.detector.cf, "rf_ohm": model.detector.rf,
-        "bb_pole_hz": model.baseband.pole_hz, "bb_gain": gain,
+        "bb_pole_hz": runs["baseband"]["pole_hz"], "bb_gain": gain,
+        "bb_capacitance_f": model.baseband.capacitance,
         "threshold_v": model.threshold, "offset_v": model.offset, "offset_run_v": residual,
         "noise_v": model.noise, "det_noise_v": runs["noise"]["det_noise_v"],
         "out_noise_v": runs["noise"]["out_noise_v"], "comparator_noise_v": COMPARATOR_NOISE,
-        "vpeak_20mv_v": vpeak, "trim_code": runs["slicer"]["trim_code"],
+        "vpeak_20mv_v": vpeak, "trim_code": runs["calibrated"]["trim_code"],
     }
     record = {
         "corner": corner, "label": "model", "words": args.words, "seed": SEED,
@@ -191,11 +200,15 @@ def main(argv=None):
                        "model_mv": (1e3 * fitted).tolist()},
         "agreement": curves, "word_miss_rate": rate, "parameters": parameters,
         "baseband": {"input_mv": [1e3 * v for v in runs["baseband"]["input_v"]],
-                     "output_mv": [1e3 * v for v in runs["baseband"]["output_v"]]},
+                     "output_mv": [1e3 * v for v in runs["baseband"]["output_v"]],
+                     "model_mv": (1e3 * model.baseband.rest(np.array(runs["baseband"]["input_v"]))).tolist()},
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     slim = {"generator": f"python3 -m model.bench at {corner}, as the model bench's run",
-            "corner": corner, "parameters": parameters, "baseband": record["baseband"]}
+            "corner": corner, "parameters": parameters,
+            "load": {"inputs_mv": (1e3 * model.baseband.inputs).tolist(),
+                     "outputs_mv": (1e3 * model.baseband.outputs).tolist(),
+                     "current_pa": np.round(1e12 * model.baseband.current).astype(int).tolist()}}
     (folder / "parameters.json").write_text(json.dumps(slim, indent=1))
 
     for name, value in parameters.items():

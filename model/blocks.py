@@ -3,10 +3,11 @@
 # ==============================================================================
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from frowake import measure
 from frowake.post import read_params, spice_number
@@ -149,6 +150,7 @@ def baseband(folder):
     dc = measure.read_wrdata(str(folder / "model_bb_dc.txt"))
     sweep = dc[next(iter(dc))]
     out = [a - b for a, b in zip(measure.column(dc, "out_p"), measure.column(dc, "out_n"))]
+    common = [(a + b) / 2 for a, b in zip(measure.column(dc, "out_p"), measure.column(dc, "out_n"))]
     if len(sweep) < 10 or any(b <= a for a, b in zip(sweep, sweep[1:])):
         raise BlockError("the baseband's dc sweep is not a rising sweep")
 
@@ -167,8 +169,39 @@ def baseband(folder):
     low = [c for f, c in zip(frequency, capacitance) if f <= 1e6]
     if not low:
         raise BlockError("no input capacitance below 1 MHz")
-    return {"input_v": sweep, "output_v": out, "pole_hz": corner,
+    return {"input_v": sweep, "output_v": out, "output_common_v": common, "pole_hz": corner,
             "input_cap_f": low[-1], "gain": magnitude[0]}
+
+
+LOAD_INPUTS  = np.linspace(-0.1, 0.4, 201)
+LOAD_OUTPUTS = np.linspace(-0.25, 0.75, 81)
+
+
+def baseband_load(folder):
+    """Differential current into the held outputs, one row per output voltage."""
+    path = Path(folder) / "model_bb_load.txt"
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"cannot read {path}: {error}") from error
+    rows, columns = len(LOAD_OUTPUTS), len(LOAD_INPUTS)
+    if table.shape != (rows * columns, 2):
+        raise BlockError(f"{path} holds {table.shape}, not {rows * columns} rows of two columns")
+    inputs = table[:columns, 0]
+    if not np.allclose(inputs, LOAD_INPUTS, atol=1e-9) or not np.allclose(table[:, 0], np.tile(inputs, rows)):
+        raise BlockError(f"{path} does not hold the expected sweep of det")
+    return {"inputs_v": LOAD_INPUTS, "outputs_v": LOAD_OUTPUTS,
+            "current_a": table[:, 1].reshape(rows, columns)}
+
+
+def crossing(inputs, outputs):
+    """Input at which a rising transfer crosses zero, which it must do once."""
+    found = [x0 - y0 * (x1 - x0) / (y1 - y0)
+             for x0, x1, y0, y1 in zip(inputs, inputs[1:], outputs, outputs[1:])
+             if (y0 < 0) != (y1 < 0)]
+    if len(found) != 1:
+        raise BlockError(f"the transfer crosses zero {len(found)} times")
+    return found[0]
 
 
 # ------------------------------------------------------------------------------
@@ -227,7 +260,7 @@ def passives_deck(header, netlist):
             lines += [f"v{name} {name} 0 dc 0 ac 1", f"x{name} {name} 0 {model} {sizes}"]
     lines += [".control", "op", "print 1/abs(i(vrf))", "ac lin 1 1meg 1meg",
               "print abs(imag(i(vce)))/(2*pi*1e6) abs(imag(i(vcf)))/(2*pi*1e6)",
-              ".endc", ".end"]
+              "rusage time totiter", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -258,21 +291,34 @@ def passives(folder, header, netlist):
 
 
 # ------------------------------------------------------------------------------
-# Calibrated slicer
+# Calibrated baseband
 # ------------------------------------------------------------------------------
+# The offset search is repeated statically: each trim bit is set on trial and
+# kept while the baseband's output at zero input stays positive, as the
+# majority of comparator decisions does in frowake_ctrl. The comparator's own
+# offset is nulled with the baseband's by the search, so it is not in the
+# residual found here.
 
-def slicer(folder, header, netlist):
-    """Residual offset and threshold of the calibrated slicer, from the offset bench."""
-    folder, _ = run_deck(folder, "offset", header, netlist, outputs=("offset.txt",))
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(["python3", "-m", "frowake.post", "offset"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    (folder / "post.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BlockError(f"the offset post-processing in {folder} failed")
-    offset = printed(result.stdout, "offset_signed_mv")
-    threshold = printed(result.stdout, "threshold_mv")
-    if abs(offset) >= 999 or threshold >= 999:
-        raise BlockError("the calibrated slicer gave no offset or threshold")
-    return {"offset_v": 1e-3 * offset, "threshold_v": 1e-3 * threshold,
-            "trim_code": printed(result.stdout, "trim_code")}
+def trim_run(folder, header, netlist, vcm, code, centre, threshold):
+    """Input sweep and baseband output at one trim code."""
+    path, _ = run_deck(folder, "model_trim", header, netlist,
+                       {"vcm": f"{vcm:.6f}", "code": str(code), "centre": str(centre),
+                        "threshold": str(threshold)}, outputs=("model_trim.txt",))
+    columns = measure.read_wrdata(str(path / "model_trim.txt"))
+    sweep = columns[next(iter(columns))]
+    out = [a - b for a, b in zip(measure.column(columns, "out_p"), measure.column(columns, "out_n"))]
+    return sweep, out
+
+
+def calibrated(folder, header, netlist, vcm):
+    """Trim code, residual offset and threshold of the calibrated baseband."""
+    folder = Path(folder)
+    code = 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        sweep, out = trim_run(folder / f"search_{trial}", header, netlist, vcm, trial, 0, 0)
+        if float(np.interp(0.0, sweep, out)) > 0:
+            code = trial
+    offset = crossing(*trim_run(folder / "residual", header, netlist, vcm, code, 1, 0))
+    step = crossing(*trim_run(folder / "threshold", header, netlist, vcm, code, 1, 1)) - offset
+    return {"trim_code": code, "offset_v": offset, "threshold_v": step}

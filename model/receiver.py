@@ -62,12 +62,18 @@ def fit_conversion(vpeak, shift, vt):
     def error(ideality, efficiency):
         return np.sum(((conversion(vpeak, ideality, efficiency, vt) - shift) / shift) ** 2)
 
+    # Ideality and efficiency trade against each other along a valley, so each
+    # grid is moved until its best point lies inside it before it is refined.
     best = (1.0, 1.0)
-    for span, points in ((0.5, 51), (0.02, 41), (0.001, 41)):
-        centre = best
-        grid = [(n, e) for n in np.linspace(centre[0] - span, centre[0] + span, points)
-                for e in np.linspace(centre[1] - span, centre[1] + span, points) if n > 0 and e > 0]
-        best = min(grid, key=lambda pair: error(*pair))
+    for span in (0.5, 0.1, 0.02, 0.004, 0.0008):
+        for _ in range(50):
+            steps = np.linspace(-span, span, 21)
+            grid = [(best[0] + dn, best[1] + de) for dn in steps for de in steps
+                    if best[0] + dn > 0 and best[1] + de > 0]
+            centre = best
+            best = min(grid, key=lambda pair: error(*pair))
+            if best == centre:
+                break
     return best
 
 
@@ -112,32 +118,69 @@ class Detector:
 # ------------------------------------------------------------------------------
 # Baseband
 # ------------------------------------------------------------------------------
-# The pair's large-signal transfer comes from a .dc sweep, and its load
-# resistors and capacitors set one output pole.
+# C dy/dt = J(x, y)
+# where x is det - ref, y is out_p - out_n and J is the current that the pair
+# and the DAC deliver into the outputs, taken from a two-dimensional .dc sweep
+# with the outputs held. At large inputs the conducting device is squeezed
+# into its linear region, so J depends on the output as well as the input,
+# and a static transfer with one pole falls too slowly. C follows from the
+# small-signal pole and the slope of J in y. Each step is solved about the
+# present output, which keeps it stable at any step length.
 
 @dataclass
 class Baseband:
-    input_v:  np.ndarray
-    output_v: np.ndarray
-    pole_hz:  float
+    inputs:      np.ndarray
+    outputs:     np.ndarray
+    current:     np.ndarray
+    capacitance: float
 
-    def transfer(self, difference):
-        return np.interp(difference, self.input_v, self.output_v)
+    @classmethod
+    def from_runs(cls, inputs, outputs, current, pole_hz):
+        stage = cls(np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float),
+                    np.asarray(current, dtype=float), 1.0)
+        _, slope = stage.load(0.0, stage.rest(0.0))
+        stage.capacitance = float(abs(slope)) / (2 * math.pi * pole_hz)
+        return stage
+
+    def load(self, difference, output):
+        """J and dJ/dy at each (difference, output), by bilinear interpolation."""
+        x_step = self.inputs[1] - self.inputs[0]
+        y_step = self.outputs[1] - self.outputs[0]
+        fx = np.clip((np.asarray(difference, dtype=float) - self.inputs[0]) / x_step,
+                     0, len(self.inputs) - 1.000001)
+        fy = np.clip((np.asarray(output, dtype=float) - self.outputs[0]) / y_step,
+                     0, len(self.outputs) - 1.000001)
+        ix, iy = fx.astype(int), fy.astype(int)
+        ax, ay = fx - ix, fy - iy
+        low = self.current[iy, ix] * (1 - ax) + self.current[iy, ix + 1] * ax
+        high = self.current[iy + 1, ix] * (1 - ax) + self.current[iy + 1, ix + 1] * ax
+        return low + (high - low) * ay, (high - low) / y_step
+
+    def step(self, output, difference, dt):
+        current, slope = self.load(difference, output)
+        return output + dt * current / (self.capacitance + dt * np.maximum(-slope, 0))
+
+    def rest(self, difference):
+        """Output at which J is zero for a held input, by Newton steps."""
+        output = np.zeros(np.shape(difference))
+        for _ in range(60):
+            current, slope = self.load(difference, output)
+            output = np.clip(output + current / np.maximum(-slope, 1e-12),
+                             self.outputs[0], self.outputs[-1])
+        return output
 
     def zero_crossing(self):
-        index = np.nonzero(np.diff(np.sign(self.output_v)))[0]
-        if len(index) != 1:
-            raise ValueError(f"the baseband transfer crosses zero {len(index)} times")
-        i = index[0]
-        x0, x1 = self.input_v[i], self.input_v[i + 1]
-        y0, y1 = self.output_v[i], self.output_v[i + 1]
-        return x0 - y0 * (x1 - x0) / (y1 - y0)
-
-    def gain_at(self, difference, span=2e-3):
-        return (self.transfer(difference + span) - self.transfer(difference - span)) / (2 * span)
-
-    def step(self, output, target, dt):
-        return output + (target - output) * (1 - math.exp(-2 * math.pi * self.pole_hz * dt))
+        """det - ref at which the output rests at zero."""
+        row = int(np.argmin(np.abs(self.outputs)))
+        if abs(self.outputs[row]) > 1e-9:
+            raise ValueError("the output grid holds no zero")
+        current = self.current[row]
+        found = [x0 - j0 * (x1 - x0) / (j1 - j0)
+                 for x0, x1, j0, j1 in zip(self.inputs, self.inputs[1:], current, current[1:])
+                 if (j0 < 0) != (j1 < 0)]
+        if len(found) != 1:
+            raise ValueError(f"the baseband current crosses zero {len(found)} times")
+        return found[0]
 
 
 # ------------------------------------------------------------------------------
@@ -175,12 +218,13 @@ class Receiver:
     threshold: float
     offset:    float
     noise:     float
+    gain:      float
 
     def burst_response(self, time, start, stop, vpeak, rest=0.0):
         """Baseband output for one burst, on the transfer as simulated (no shift)."""
         time = np.asarray(time, dtype=float)
         emitter = output = 0.0
-        bb = float(self.baseband.transfer(rest))
+        bb = float(self.baseband.rest(rest))
         result = np.empty_like(time)
         result[0] = bb
         for index in range(1, len(time)):
@@ -189,7 +233,7 @@ class Receiver:
             amplitude = envelope(middle, np.array([start]), np.array([stop]), vpeak)
             drive = self.detector.drive(amplitude)
             emitter, output = self.detector.step(emitter, output, drive, dt)
-            bb = self.baseband.step(bb, self.baseband.transfer(rest + output), dt)
+            bb = float(self.baseband.step(bb, rest + output, dt))
             result[index] = bb
         return result
 
@@ -209,17 +253,15 @@ class Receiver:
         levels = np.linspace(0, 1, 257)
         log_drives = np.log(self.detector.drive(vpeak * levels))
 
-        crossing = self.baseband.zero_crossing()
-        shift = crossing - self.threshold - offset
-        gain = self.baseband.gain_at(crossing)
+        shift = self.baseband.zero_crossing() - self.threshold - offset
         emitter = np.zeros(words)
         output = np.zeros(words)
-        bb = np.full(words, float(self.baseband.transfer(shift)))
+        bb = np.full(words, float(self.baseband.rest(shift)))
         steps_per_clock = int(round(CLOCK_S / STEP_S))
         result = np.zeros((words, clocks), dtype=bool)
         time = 0.0
         for clock in range(clocks):
-            result[:, clock] = (bb + gain * self.noise * rng.standard_normal(words)) > 0
+            result[:, clock] = (bb + self.gain * self.noise * rng.standard_normal(words)) > 0
             for _ in range(steps_per_clock):
                 middle = time + 0.5 * STEP_S
                 bit = np.clip(np.floor((middle - first) / BIT_S), -1, bits)
@@ -229,7 +271,7 @@ class Receiver:
                 level = before + (now - before) * (1 - np.exp(-since / tau))
                 drive = np.exp(np.interp(level, levels, log_drives))
                 emitter, output = self.detector.step(emitter, output, drive, STEP_S)
-                bb = self.baseband.step(bb, self.baseband.transfer(shift + output), STEP_S)
+                bb = self.baseband.step(bb, shift + output, STEP_S)
                 time += STEP_S
         return result
 

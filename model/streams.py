@@ -28,11 +28,12 @@ def load(path):
         detector = receiver.Detector(ideality=values["ideality"], efficiency=values["efficiency"],
                                      vt=values["vt_v"], sink=values["sink_a"], ce=values["ce_f"],
                                      cf=values["cf_f"], rf=values["rf_ohm"])
-        baseband = receiver.Baseband(1e-3 * np.array(record["baseband"]["input_mv"]),
-                                     1e-3 * np.array(record["baseband"]["output_mv"]),
-                                     values["bb_pole_hz"])
+        load = record["load"]
+        baseband = receiver.Baseband(1e-3 * np.array(load["inputs_mv"]), 1e-3 * np.array(load["outputs_mv"]),
+                                     1e-12 * np.array(load["current_pa"], dtype=float),
+                                     values["bb_capacitance_f"])
         return receiver.Receiver(detector=detector, baseband=baseband, threshold=values["threshold_v"],
-                                 offset=values["offset_v"], noise=values["noise_v"])
+                                 offset=values["offset_v"], noise=values["noise_v"], gain=values["bb_gain"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ValueError(f"cannot read model parameters from {path}: {error}") from error
 

@@ -45,3 +45,12 @@ def test_garbled_time_is_not_counted(tmp_path, capsys):
 
 def test_missing_folder_fails(tmp_path):
     assert cpu.main([str(tmp_path / "absent")]) == 1
+
+
+def test_command_bench_runs_count_under_their_bench(tmp_path):
+    write_run(tmp_path, "model", "tt/det", log(40.0, 20000))
+    write_run(tmp_path, "model", "slow/slicer", log(90.0, 22000))
+    write_run(tmp_path, "rx20", "tt", log(500.0, 150000))
+    times, _ = cpu.bench_times(tmp_path)
+    assert sorted(times["model"]) == [(40.0, 20000), (90.0, 22000)]
+    assert sorted(times) == ["model", "rx20"]

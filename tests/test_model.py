@@ -1,0 +1,245 @@
+# ==============================================================================
+# test_model.py  Receiver model functions against known answers
+# ==============================================================================
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import bench, blocks, receiver, streams
+
+VT = 0.025852
+
+
+# ------------------------------------------------------------------------------
+# Detector conversion
+# ------------------------------------------------------------------------------
+
+def test_ln_i0_against_tabulated_values():
+    # I0(1) and I0(10) from the series sum over k of (x/2)^2k / (k!)^2
+    for x in (1.0, 10.0):
+        series = sum((x / 2) ** (2 * k) / math.factorial(k) ** 2 for k in range(60))
+        assert receiver.ln_i0(np.array([x]))[0] == pytest.approx(math.log(series), rel=1e-9)
+    assert receiver.ln_i0(np.array([0.0]))[0] == 0.0
+
+
+def test_ln_i0_is_continuous_where_it_changes_form():
+    below, above = receiver.ln_i0(np.array([99.999, 100.001]))
+    assert above - below == pytest.approx(0.002, rel=0.01)
+
+
+def test_conversion_is_square_law_for_small_carriers():
+    # n VT ln I0(Vp / n VT) tends to Vp^2 / (4 n VT)
+    vpeak = 2e-3
+    expected = vpeak ** 2 / (4 * 1.1 * VT)
+    assert receiver.conversion(vpeak, 1.1, 1.0, VT) == pytest.approx(expected, rel=1e-3)
+
+
+def test_conversion_is_linear_for_strong_carriers():
+    # the slope is I1/I0, which tends to 1 - VT / (2 Vp)
+    low, high = receiver.conversion(np.array([1.0, 1.1]), 1.0, 1.0, VT)
+    assert high - low == pytest.approx(0.1 * (1 - VT / (2 * 1.05)), rel=1e-3)
+
+
+def test_fit_conversion_recovers_known_parameters():
+    vpeak = np.array([0.015, 0.04, 0.1, 0.25])
+    shift = receiver.conversion(vpeak, 1.07, 0.93, VT)
+    ideality, efficiency = receiver.fit_conversion(vpeak, shift, VT)
+    assert ideality == pytest.approx(1.07, abs=2e-3)
+    assert efficiency == pytest.approx(0.93, abs=2e-3)
+
+
+def test_fit_conversion_refuses_a_dead_detector():
+    with pytest.raises(ValueError):
+        receiver.fit_conversion([0.02, 0.3], [0.0, 0.1], VT)
+
+
+# ------------------------------------------------------------------------------
+# Detector and baseband dynamics
+# ------------------------------------------------------------------------------
+
+def detector():
+    return receiver.Detector(ideality=1.0, efficiency=1.0, vt=VT, sink=1e-6, ce=0.5e-12,
+                             cf=1.0e-12, rf=70e3)
+
+
+def settle(model, vpeak, start=(0.0, 0.0), steps=4000, dt=1e-9):
+    emitter, output = np.array([start[0]]), np.array([start[1]])
+    for _ in range(steps):
+        emitter, output = model.step(emitter, output, model.drive(np.array([vpeak])), dt)
+    return emitter[0], output[0]
+
+
+def test_detector_settles_on_its_conversion():
+    model = detector()
+    _, output = settle(model, 0.05)
+    assert output == pytest.approx(receiver.conversion(0.05, 1.0, 1.0, VT), rel=1e-3)
+
+
+def test_detector_falls_at_sink_over_both_capacitors():
+    model = detector()
+    emitter, output = settle(model, 0.3)
+    emitter, high = settle(model, 0.0, (emitter, output), steps=100)
+    _, low = settle(model, 0.0, (emitter, high), steps=100)
+    slew = (high - low) / 100e-9
+    assert slew == pytest.approx(model.sink / (model.ce + model.cf), rel=0.03)
+
+
+def test_detector_rise_is_not_slew_limited():
+    model = detector()
+    _, output = settle(model, 0.3, steps=100)
+    assert output > 0.5 * receiver.conversion(0.3, 1.0, 1.0, VT)
+
+
+def linear_stage(gain=8.0, resistance=150e3, pole_hz=1e6, offset=0.0):
+    inputs = np.linspace(-0.1, 0.4, 201)
+    outputs = np.linspace(-0.25, 0.75, 81)
+    current = (gain * (inputs[None, :] - offset) - outputs[:, None]) / resistance
+    return receiver.Baseband.from_runs(inputs, outputs, current, pole_hz)
+
+
+def test_baseband_rests_on_its_transfer():
+    stage = linear_stage()
+    assert stage.rest(np.array([0.0, 0.01, 0.05])) == pytest.approx([0.0, 0.08, 0.4], abs=1e-9)
+
+
+def test_baseband_capacitance_follows_the_pole():
+    stage = linear_stage(resistance=150e3, pole_hz=1e6)
+    assert stage.capacitance == pytest.approx(1 / (2 * math.pi * 1e6 * 150e3), rel=1e-9)
+
+
+def test_baseband_step_reaches_one_minus_one_over_e_after_one_time_constant():
+    stage = linear_stage(pole_hz=1e6)
+    tau = 1 / (2 * math.pi * 1e6)
+    output = 0.0
+    for _ in range(2000):
+        output = stage.step(output, 0.05, tau / 2000)
+    assert output == pytest.approx(0.4 * (1 - math.exp(-1)), rel=1e-3)
+
+
+def test_baseband_step_is_stable_at_long_steps():
+    stage = linear_stage()
+    output = stage.step(0.0, 0.05, 1e-3)
+    assert output == pytest.approx(0.4, rel=1e-3)
+
+
+def test_baseband_zero_crossing():
+    assert linear_stage(offset=0.002).zero_crossing() == pytest.approx(0.002, abs=1e-9)
+
+
+def test_baseband_with_two_crossings_is_refused():
+    stage = linear_stage()
+    stage.current = stage.current * np.where(np.abs(stage.inputs - 0.2) < 0.05, -1, 1)[None, :]
+    with pytest.raises(ValueError):
+        stage.zero_crossing()
+
+
+# ------------------------------------------------------------------------------
+# Bit recovery
+# ------------------------------------------------------------------------------
+
+def stream(bits, late=0, samples=8):
+    decisions = "0" * (16 + late)
+    for bit in bits:
+        decisions += ("1" if bit == "1" else "0") * samples
+    return [int(c) for c in decisions + "0" * (80 - late)]
+
+
+def test_recovery_strobes_the_sent_bits():
+    decisions = np.array([stream("10110010"), stream("10110010", late=3)])
+    strobes, bits = receiver.recover(decisions)
+    recovered = receiver.strobed_bits(strobes, bits)
+    assert [text[:8] for text in recovered] == ["10110010", "10110010"]
+    assert all(set(text[8:]) == {"0"} for text in recovered)
+
+
+def test_recovery_strobes_at_phase_six_after_the_second_one():
+    decisions = np.array([stream("1")])
+    strobes, _ = receiver.recover(decisions)
+    # first 1 sample at clock 16, confirmed at 17 (phase 0), strobe at phase 6
+    assert np.nonzero(strobes[0])[0][0] == 17 + 6
+
+
+def test_recovery_ignores_a_lone_one_sample():
+    decisions = np.zeros((1, 64), dtype=int)
+    decisions[0, 20] = 1
+    strobes, _ = receiver.recover(decisions)
+    assert not strobes.any()
+
+
+def test_word_misses_in_both_orders():
+    good = stream("10110010")
+    bad = stream("10010010")
+    sent = np.array([[int(c) for c in "10110010"]] * 2, dtype=bool)
+    for rows, expected in (([good, bad], [False, True]), ([bad, good], [True, False])):
+        strobes, bits = receiver.recover(np.array(rows))
+        assert receiver.word_misses(strobes, bits, sent).tolist() == expected
+
+
+def test_a_silent_word_is_missed():
+    silent = [0] * 160
+    sent = np.array([[1, 0, 1, 0]], dtype=bool)
+    strobes, bits = receiver.recover(np.array([silent]))
+    assert receiver.word_misses(strobes, bits, sent).tolist() == [True]
+
+
+def test_valid_words_hold_no_long_zero_runs():
+    assert receiver.longest_zero_run([1, 0, 0, 1, 0, 0, 0]) == 3
+    assert all(receiver.longest_zero_run(receiver.sent_bits(word)) <= 8
+               for word in receiver.VALID_WORDS[::97])
+    assert 0 not in receiver.VALID_WORDS
+
+
+# ------------------------------------------------------------------------------
+# Worst of the two offset signs
+# ------------------------------------------------------------------------------
+
+class Stub:
+    offset = 0.1e-3
+
+
+@pytest.mark.parametrize("rates", [{1: 0.2, -1: 0.0}, {1: 0.0, -1: 0.2}])
+def test_worst_miss_rate_takes_the_worse_sign(monkeypatch, rates):
+    def fake(model, vpeak, offset, words):
+        return rates[1 if offset > 0 else -1], 0
+    monkeypatch.setattr(bench, "miss_rate", fake)
+    assert bench.worst_miss_rate(Stub(), 0.02, 10) == (0.2, bench.OFFSET_LIMIT)
+
+
+# ------------------------------------------------------------------------------
+# Block-run outputs
+# ------------------------------------------------------------------------------
+
+def test_printed_value_must_appear_once():
+    assert blocks.printed("det_noise_uv = 96.2\n", "det_noise_uv") == pytest.approx(96.2)
+    for log in ("", "det_noise_uv = 1\ndet_noise_uv = 2\n"):
+        with pytest.raises(blocks.BlockError):
+            blocks.printed(log, "det_noise_uv")
+
+
+def test_missing_detector_record_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(".param t_first = 0.5u\n.param t_burst = 1u\n"
+                                     ".param t_space = 2.5u\n.param t_stop = 10.5u\n")
+    with pytest.raises(Exception):
+        blocks.conversion(tmp_path)
+
+
+def test_garbled_baseband_record_fails(tmp_path):
+    (tmp_path / "model_bb_dc.txt").write_text("v-sweep v(out_p) v(out_n)\n0.0 0.1 oops\n")
+    with pytest.raises(Exception):
+        blocks.baseband(tmp_path)
+
+
+def test_crossing_counts_its_zeros():
+    assert blocks.crossing([0, 1, 2], [-1, 1, 3]) == pytest.approx(0.5)
+    with pytest.raises(blocks.BlockError):
+        blocks.crossing([0, 1, 2], [1, 2, 3])
+
+
+def test_garbled_parameters_fail(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps({"parameters": {"ideality": 1.0}}))
+    with pytest.raises(ValueError):
+        streams.load(path)
