@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import re
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -90,13 +91,16 @@ def build(runs, celsius):
     det, passives, bb = runs["detector"], runs["passives"], runs["baseband"]
     ideality, efficiency = receiver.fit_conversion(det["vpeak_v"], det["shift_v"], vt)
 
-    # The pair's gate loads Cf, and the measured discharge slew gives the sink
-    cf = passives["cf_f"] + bb["input_cap_f"]
-    sink = det["slew_v_per_s"] * (passives["ce_f"] + cf)
-    detector = receiver.Detector(ideality=ideality, efficiency=efficiency, vt=vt, sink=sink,
-                                 ce=passives["ce_f"], cf=cf, rf=passives["rf_ohm"])
     baseband = receiver.Baseband.from_runs(bb["inputs_v"], bb["outputs_v"], bb["current_a"],
-                                           bb["pole_hz"])
+                                           bb["pole_hz"], bb["input_cap_f"], bb["input_cap_high_f"])
+
+    # The discharge slew was measured from 80 % to 40 % of the last shift, so
+    # the sink carries Ce, Cf and the pair's mean gate load over that span.
+    span = det["rest_v"] + np.linspace(0.4, 0.8, 41) * det["shift_v"][-1]
+    gate = float(np.mean(baseband.gate(span)))
+    sink = det["slew_v_per_s"] * (passives["ce_f"] + passives["cf_f"] + gate)
+    detector = receiver.Detector(ideality=ideality, efficiency=efficiency, vt=vt, sink=sink,
+                                 ce=passives["ce_f"], cf=passives["cf_f"], rf=passives["rf_ohm"])
 
     # Noise at the comparator input, referred to det - ref
     gain = bb["gain"]
@@ -149,6 +153,13 @@ def worst_miss_rate(model, vpeak, words=WORDS):
     return max(rates.values()), residual
 
 
+def compact_json(record):
+    """JSON with one line for each row of a table, for a readable diff."""
+    text = json.dumps(record, indent=1)
+    return re.sub(r"\[\s+([-0-9.e, \n]+?)\s+\]",
+                                lambda match: "[" + " ".join(match.group(1).split()) + "]", text)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -188,6 +199,7 @@ def main(argv=None):
         "cf_f": model.detector.cf, "rf_ohm": model.detector.rf,
         "bb_pole_hz": runs["baseband"]["pole_hz"], "bb_gain": gain,
         "bb_capacitance_f": model.baseband.capacitance,
+        "gate_low_f": model.baseband.gate_low, "gate_high_f": model.baseband.gate_high,
         "threshold_v": model.threshold, "offset_v": model.offset, "offset_run_v": residual,
         "noise_v": model.noise, "det_noise_v": runs["noise"]["det_noise_v"],
         "out_noise_v": runs["noise"]["out_noise_v"], "comparator_noise_v": COMPARATOR_NOISE,
@@ -204,12 +216,12 @@ def main(argv=None):
                      "model_mv": (1e3 * model.baseband.rest(np.array(runs["baseband"]["input_v"]))).tolist()},
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1))
-    slim = {"generator": f"python3 -m model.bench at {corner}, as the model bench's run",
+    slim = {"generator": f"written by python3 -m model.bench at {corner} (the model bench)",
             "corner": corner, "parameters": parameters,
             "load": {"inputs_mv": (1e3 * model.baseband.inputs).tolist(),
                      "outputs_mv": (1e3 * model.baseband.outputs).tolist(),
                      "current_pa": np.round(1e12 * model.baseband.current).astype(int).tolist()}}
-    (folder / "parameters.json").write_text(json.dumps(slim, indent=1))
+    (folder / "parameters.json").write_text(compact_json(slim))
 
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

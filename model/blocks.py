@@ -114,10 +114,13 @@ def conversion(folder):
         shifts.append(measure.average(time, difference, end - SETTLED_WINDOW, end) - rest)
         amplitudes.append(measure.peak_to_peak(time, base, end - SETTLED_WINDOW, end) / 2)
 
-    # Slew of the last discharge, between 80 % and 40 % of its shift
+    # Slew of det in the last discharge, between 80 % and 40 % of its shift.
+    # ref is left out, because the baseband's input pair kicks it down by up
+    # to 8 mV while det falls, which would slow the measured discharge.
     end = first + 3 * space + burst
-    high = measure.fall_time(time, difference, end, stop, rest + 0.8 * shifts[-1])
-    low = measure.fall_time(time, difference, end, stop, rest + 0.4 * shifts[-1])
+    det = measure.column(columns, "det")
+    high = measure.fall_time(time, det, end, stop, level + 0.8 * shifts[-1])
+    low = measure.fall_time(time, det, end, stop, level + 0.4 * shifts[-1])
     if low <= high:
         raise BlockError("the discharge did not fall from 80 % to 40 % of its shift")
     slew = 0.4 * shifts[-1] / (low - high)
@@ -166,11 +169,14 @@ def baseband(folder):
             break
     if corner is None:
         raise BlockError("the baseband's response never falls by 3 dB")
+    high = [c for f, c in zip(frequency, capacitance) if f >= 30e6]
     low = [c for f, c in zip(frequency, capacitance) if f <= 1e6]
+    if not high:
+        raise BlockError("no input capacitance above 30 MHz")
     if not low:
         raise BlockError("no input capacitance below 1 MHz")
     return {"input_v": sweep, "output_v": out, "output_common_v": common, "pole_hz": corner,
-            "input_cap_f": low[-1], "gain": magnitude[0]}
+            "input_cap_f": low[-1], "input_cap_high_f": high[0], "gain": magnitude[0]}
 
 
 LOAD_INPUTS  = np.linspace(-0.1, 0.4, 201)

@@ -17,6 +17,7 @@ SOURCE_OHM = 50.0
 CLOCK_S    = 500e-9
 BIT_S      = 4e-6
 STEP_S     = 25e-9
+SUBSTEP_S  = 2.5e-9
 
 PREAMBLE   = "1010"
 WORD_BITS  = 16
@@ -80,13 +81,18 @@ def fit_conversion(vpeak, shift, vt):
 # ------------------------------------------------------------------------------
 # Detector dynamics
 # ------------------------------------------------------------------------------
-# Ce  dve/dt = Is A(t) exp(-ve / n VT) - Is - (ve - vd) / Rf
-# Cf  dvd/dt = (ve - vd) / Rf
+# Ce         dve/dt = Is A(t) exp(-ve / n VT) - Is - (ve - vd) / Rf
+# (Cf + Cg)  dvd/dt = (ve - vd) / Rf
 # with ve and vd measured from rest. The follower charges Ce along an
 # exponential, so a strong carrier lifts the output in nanoseconds, while
-# the fall is slew-limited at Is / (Ce + Cf) once the follower is cut off.
+# the fall is slew-limited at Is / (Ce + Cf + Cg) once the follower is cut off.
+# Cg is the baseband's gate capacitance on det, which carries the Miller
+# share of the input pair only while the pair is balanced.
 # With w = exp(ve / n VT) the first equation is linear in w, so each step is
-# solved exactly and stays stable at any amplitude.
+# solved exactly and stays stable at any amplitude. The two equations are
+# advanced in turn, which holds the fall after a 300 mV burst to 1 mV only in
+# pieces of a few nanoseconds, so steps are cut to 2.5 ns where accuracy at
+# 300 mV counts.
 
 @dataclass
 class Detector:
@@ -103,15 +109,30 @@ class Detector:
         scale = self.ideality * self.vt
         return np.exp(ln_i0(self.efficiency * np.asarray(vpeak, dtype=float) / scale))
 
-    def step(self, emitter, output, drive, dt):
+    def step(self, emitter, output, drive, dt, gate=0.0):
+        """Advance by dt in pieces of at most SUBSTEP_S, with drive and gate held."""
+        pieces = max(1, int(math.ceil(dt / SUBSTEP_S - 1e-9)))
+        for _ in range(pieces):
+            emitter, output = self.substep(emitter, output, drive, dt / pieces, gate)
+        return emitter, output
+
+    def substep(self, emitter, output, drive, dt, gate=0.0):
+        """One piece, with gate the baseband's input capacitance on det.
+
+        The filter takes half the piece, the follower the whole piece and the
+        filter the other half (Strang splitting), which holds a 20 mV burst to
+        0.03 mV at 25 ns pieces.
+        """
         scale = self.ideality * self.vt
+        share = 1 - np.exp(-0.5 * dt / (self.rf * (self.cf + gate)))
+        output = output + (emitter - output) * share
         filter_current = (emitter - output) / self.rf
         load = np.maximum(self.sink + filter_current, 1e-3 * self.sink)
         w = np.exp(emitter / scale)
         w_final = self.sink * drive / load
         w = w_final + (w - w_final) * np.exp(-load * dt / (scale * self.ce))
         emitter = scale * np.log(w)
-        output = output + (emitter - output) * (1 - math.exp(-dt / (self.rf * self.cf)))
+        output = output + (emitter - output) * share
         return emitter, output
 
 
@@ -124,8 +145,8 @@ class Detector:
 # with the outputs held. At large inputs the conducting device is squeezed
 # into its linear region, so J depends on the output as well as the input,
 # and a static transfer with one pole falls too slowly. C follows from the
-# small-signal pole and the slope of J in y. Each step is solved about the
-# present output, which keeps it stable at any step length.
+# small-signal pole and the slope of J in y. Each step is solved exactly for
+# J linearised about the present output, which keeps it stable at any step.
 
 @dataclass
 class Baseband:
@@ -134,13 +155,29 @@ class Baseband:
     current:     np.ndarray
     capacitance: float
 
+    gate_high:   float = 0.0
+    gate_low:    float = 0.0
+
     @classmethod
-    def from_runs(cls, inputs, outputs, current, pole_hz):
+    def from_runs(cls, inputs, outputs, current, pole_hz, gate_low=0.0, gate_high=0.0):
         stage = cls(np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float),
-                    np.asarray(current, dtype=float), 1.0)
+                    np.asarray(current, dtype=float), 1.0, gate_high, gate_low)
         _, slope = stage.load(0.0, stage.rest(0.0))
         stage.capacitance = float(abs(slope)) / (2 * math.pi * pole_hz)
         return stage
+
+    def gain_table(self):
+        """Small-signal gain of the rested transfer over the input grid."""
+        if not hasattr(self, "_gain"):
+            rested = self.rest(self.inputs)
+            self._gain = np.maximum(np.gradient(rested, self.inputs), 0)
+        return self._gain
+
+    def gate(self, difference):
+        """Input capacitance on det: the Miller share scales with the pair's gain."""
+        gain = self.gain_table()
+        share = np.interp(difference, self.inputs, gain) / np.interp(0.0, self.inputs, gain)
+        return self.gate_high + (self.gate_low - self.gate_high) * share
 
     def load(self, difference, output):
         """J and dJ/dy at each (difference, output), by bilinear interpolation."""
@@ -157,8 +194,10 @@ class Baseband:
         return low + (high - low) * ay, (high - low) / y_step
 
     def step(self, output, difference, dt):
+        """Advance by dt, exactly where J is linear in y about the present output."""
         current, slope = self.load(difference, output)
-        return output + dt * current / (self.capacitance + dt * np.maximum(-slope, 0))
+        conductance = np.maximum(-slope, 1e-12)
+        return output + current / conductance * -np.expm1(-dt * conductance / self.capacitance)
 
     def rest(self, difference):
         """Output at which J is zero for a held input, by Newton steps."""
@@ -232,7 +271,8 @@ class Receiver:
             middle = 0.5 * (time[index] + time[index - 1])
             amplitude = envelope(middle, np.array([start]), np.array([stop]), vpeak)
             drive = self.detector.drive(amplitude)
-            emitter, output = self.detector.step(emitter, output, drive, dt)
+            gate = self.baseband.gate(rest + output)
+            emitter, output = self.detector.step(emitter, output, drive, dt, gate)
             bb = float(self.baseband.step(bb, rest + output, dt))
             result[index] = bb
         return result
@@ -241,7 +281,7 @@ class Receiver:
         """Comparator decisions at each clock for rows of sent bits.
 
         Bit k of a row is on the air from (LEAD_BITS + k) BIT_S plus that
-        row's onset. The transfer is shifted so that the slicer flips where
+        row's onset, which the 25 ns step resolves. The transfer is shifted so that the slicer flips where
         det - ref equals the threshold plus the offset.
         """
         words, bits = sent.shape
@@ -270,7 +310,8 @@ class Receiver:
                 now, before = padded[rows, index], padded[rows, index - 1]
                 level = before + (now - before) * (1 - np.exp(-since / tau))
                 drive = np.exp(np.interp(level, levels, log_drives))
-                emitter, output = self.detector.step(emitter, output, drive, STEP_S)
+                gate = self.baseband.gate(shift + output)
+                emitter, output = self.detector.substep(emitter, output, drive, STEP_S, gate)
                 bb = self.baseband.step(bb, shift + output, STEP_S)
                 time += STEP_S
         return result

@@ -31,7 +31,8 @@ def load(path):
         load = record["load"]
         baseband = receiver.Baseband(1e-3 * np.array(load["inputs_mv"]), 1e-3 * np.array(load["outputs_mv"]),
                                      1e-12 * np.array(load["current_pa"], dtype=float),
-                                     values["bb_capacitance_f"])
+                                     values["bb_capacitance_f"], values["gate_high_f"],
+                                     values["gate_low_f"])
         return receiver.Receiver(detector=detector, baseband=baseband, threshold=values["threshold_v"],
                                  offset=values["offset_v"], noise=values["noise_v"], gain=values["bb_gain"])
     except (OSError, ValueError, KeyError, TypeError) as error:

@@ -243,3 +243,14 @@ def test_garbled_parameters_fail(tmp_path):
     path.write_text(json.dumps({"parameters": {"ideality": 1.0}}))
     with pytest.raises(ValueError):
         streams.load(path)
+
+
+def test_gate_load_carries_the_miller_share_only_near_balance():
+    inputs = np.linspace(-0.1, 0.4, 201)
+    outputs = np.linspace(-0.25, 0.75, 81)
+    # a pair that clips at +-0.05 V of input
+    current = (8.0 * np.clip(inputs, -0.05, 0.05)[None, :] - outputs[:, None]) / 150e3
+    stage = receiver.Baseband.from_runs(inputs, outputs, current, 1e6, gate_low=0.2e-12,
+                                        gate_high=0.08e-12)
+    assert stage.gate(0.0) == pytest.approx(0.2e-12, rel=1e-3)
+    assert stage.gate(0.2) == pytest.approx(0.08e-12, rel=1e-3)
