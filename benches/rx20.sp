@@ -26,7 +26,8 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 * Run and measures
 * ------------------------------------------------------------------------------
 * The carrier amplitude is read at Qd's base over the last microsecond of the
-* pattern's last 1.
+* pattern's last 1. decode.txt holds the waveforms of the decode plot, put on
+* the 10 ns grid of .tran so that the file stays small.
 
 * Trapezoidal integration, which takes about a quarter fewer points than gear
 .options reltol=1e-4
@@ -37,6 +38,9 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 * ngspice's default of 7 is restored, which every other bench also runs with.
 set xtrtol=7
 save v(rx_strobe) v(rx_bit) v(cal_done) v(xbench.xafe.xcore.xdet.base_d)
+save v(xbench.xafe.xcore.det) v(xbench.xafe.xcore.ref)
+save v(xbench.xafe.xcore.xslicer.out_p) v(xbench.xafe.xcore.xslicer.out_n)
+save v(xbench.core_cmp) v(xbench.core_clk)
 set wr_singlescale
 set wr_vecnames
 run
@@ -48,5 +52,13 @@ meas tran base_min min v(xbench.xafe.xcore.xdet.base_d) from=123.13u to=124.13u
 let cal_done_us = 1e6*cal_done_s
 let det_peak_mv = 500*(base_max - base_min)
 print cal_done_us det_peak_mv
+
+* decode plot
+let det_ref = v(xbench.xafe.xcore.det) - v(xbench.xafe.xcore.ref)
+let out_diff = v(xbench.xafe.xcore.xslicer.out_p) - v(xbench.xafe.xcore.xslicer.out_n)
+let cmp = v(xbench.core_cmp)
+let clk = v(xbench.core_clk)
+linearize det_ref out_diff cmp clk v(rx_strobe) v(rx_bit)
+wrdata decode.txt det_ref out_diff cmp clk v(rx_strobe) v(rx_bit)
 .endc
 .end
