@@ -10,7 +10,7 @@ BUILD    := build
 
 RTL      := rtl/frowake_cosim.sv rtl/frowake_ctrl.sv
 
-.PHONY: all check rx20 rxsearch logic flow cpu rules clean
+.PHONY: all check rx20 rxsearch logic flow cpu plots rules clean
 
 all: $(BUILD)/frowake_cosim.vvp $(BUILD)/frowake_cosim $(BUILD)/frowake_cosim.inc layout
 
@@ -134,6 +134,10 @@ check: all
 
 cpu:
 	python3 -m frowake.cpu $(BUILD)/signoff
+
+# Datasheet curves from the last sign-off run and the miss-rate sweep
+plots:
+	python3 -m frowake.plots --runs $(BUILD)/signoff/frowake --out doc/plots
 
 # Own measure of LU.b and the wide-metal spacing rules on the drawn bias cell
 rules: layout
