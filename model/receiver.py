@@ -281,8 +281,9 @@ class Receiver:
         """Comparator decisions at each clock for rows of sent bits.
 
         Bit k of a row is on the air from (LEAD_BITS + k) BIT_S plus that
-        row's onset, which the 25 ns step resolves. The transfer is shifted so that the slicer flips where
-        det - ref equals the threshold plus the offset.
+        row's onset, which the 25 ns step resolves. The baseband's input is
+        shifted so that the slicer flips where det - ref equals the threshold
+        plus the offset.
         """
         words, bits = sent.shape
         padded = np.zeros((words, bits + 2), dtype=float)

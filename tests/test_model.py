@@ -254,3 +254,20 @@ def test_gate_load_carries_the_miller_share_only_near_balance():
                                         gate_high=0.08e-12)
     assert stage.gate(0.0) == pytest.approx(0.2e-12, rel=1e-3)
     assert stage.gate(0.2) == pytest.approx(0.08e-12, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Decision streams for the logic testbench
+# ------------------------------------------------------------------------------
+
+def test_streams_hold_idle_margins_and_the_model_recovery(tmp_path):
+    path = tmp_path / "streams.txt"
+    assert streams.main(["--out", str(path)]) == 0
+    frames = [line.split() for line in path.read_text().splitlines() if line.startswith("frame")]
+    assert len(frames) == 2 * (streams.ALIGNMENTS * streams.WORDS_PER_ALIGNMENT + streams.RANDOM_ONSETS)
+    for _, sent, model_bits, decisions in frames:
+        assert len(sent) == 20 and sent.startswith("1010")
+        assert decisions[:8] == "0" * 8 and decisions.endswith("0" * 72)
+        strobes, bits = receiver.recover(np.array([[int(c) for c in decisions]]))
+        assert receiver.strobed_bits(strobes, bits)[0] == model_bits
+        assert model_bits.startswith(sent)
