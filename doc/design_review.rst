@@ -13,8 +13,7 @@ requirements and the plan. A second review of the plan added cases S1 and S2,
 and a review of the first cut, by reading its netlists, decks and a CI run,
 added F1 to F5.
 Each finding is listed below with its failing case, its severity, the fix and
-the test or run that covers it. A finding whose part is not built yet names the
-pending entry that will carry it.
+the test or run that covers it. Run G is the sign-off run of the README.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +38,9 @@ pending entry that will carry it.
        and decoding at 50, 100 and 200 mV at slow (make midamp), recorded in
        doc/verification.rst, all with no bit error. det - ref takes 1.25 us at
        slow to fall below 1 mV after a 300 mV burst, against the 1.0 us set
-       here, and the decoding holds regardless.
+       here, and the decoding holds regardless. The model discharges Ce and Cf
+       at the slew of its detector block run, and model_agreement_300mv holds
+       its fall against the transistors at three corners (model bench).
    * - R2
      - rx20 at the slow corner with a step limit tied to the carrier needs
        about 650k points and reaches the 30-minute time-out, and CI exceeds
@@ -81,15 +82,19 @@ pending entry that will carry it.
    * - R6
      - A gains-only model cannot follow the clipped baseband at 300 mV.
      - moderate
-     - The model takes the baseband's large-signal transfer from a .dc sweep.
-     - model_agreement_300mv, pending with the model bench.
+     - The model takes the baseband's output current over input and output
+       from a two-dimensional .dc sweep, because at 300 mV the conducting
+       device is squeezed into its linear region and a transfer with one pole
+       falls too slowly (doc/notes).
+     - model_agreement_300mv at three corners (model bench, run G).
    * - R7
      - The logic runs as events, so idd_listen_ua holds the transistors alone.
      - moderate
      - The figure is labelled as the transistors' current, and the logic's
        share comes from the flow's power report as an estimate.
-     - startup bench (label). The flow's power figure is pending with the
-       flow bench.
+     - startup bench (label). The flow bench prints the logic's power at 2 MHz
+       from the flow's power report as an estimate, and the README and the
+       datasheet add it to idd_listen_ua (run G).
    * - S1
      - A carrier present while the offset search runs is nulled as offset,
        which leaves the receiver deaf to 20 mV until the next reset.
@@ -105,7 +110,10 @@ pending entry that will carry it.
      - moderate
      - Phase 0 is the cycle in which rx_data holds the second 1 sample.
      - Icarus weak-1 group: carrier onset swept over a clock period in 16
-       steps. The model's random onset per word is pending with the model.
+       steps. The model bench draws the onset at random within a clock period
+       for each of its 1e5 words (word_miss_rate), and the logic bench feeds
+       the RTL the model's decisions at 8 clock alignments and at random
+       onsets, at 20 and 300 mV (logic_bench, run G).
    * - F1
      - 23 of 40 offset samples, and rx300 at a crossing, stop with timestep too
        small at clock edges, so the offset row has no figure.

@@ -14,8 +14,8 @@ POINTS = re.compile(r"^No\. of Data Rows : (\d+)\s*$", re.MULTILINE)
 def bench_times(root):
     """{bench: [(seconds, points) of each run]} from every run.log under root/.../spec/BENCH/RUN.
 
-    A command bench keeps its own runs one level further down, in
-    spec/BENCH/RUN/BLOCK.
+    A command bench keeps its own runs further down, as in
+    spec/BENCH/RUN/BLOCK or spec/BENCH/RUN/BLOCK/STEP.
     """
     times = {}
     missing = []
@@ -26,7 +26,7 @@ def bench_times(root):
         if "spec" not in parts:
             continue
         depth = len(parts) - 1 - parts[::-1].index("spec")
-        if len(parts) - depth not in (3, 4):
+        if len(parts) - depth < 3:
             continue
         bench = parts[depth + 1]
         with open(os.path.join(folder, "run.log"), errors="replace") as handle:

@@ -149,8 +149,9 @@ def worst_miss_rate(model, vpeak, words=WORDS):
     so both signs are run at the larger of that limit and the block run's.
     """
     residual = max(OFFSET_LIMIT, abs(model.offset))
-    rates = {sign: miss_rate(model, vpeak, sign * residual, words)[0] for sign in (1, -1)}
-    return max(rates.values()), residual
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rates = list(pool.map(lambda sign: miss_rate(model, vpeak, sign * residual, words)[0], (1, -1)))
+    return max(rates), residual
 
 
 def compact_json(record):

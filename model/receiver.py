@@ -22,7 +22,8 @@ SUBSTEP_S  = 2.5e-9
 PREAMBLE   = "1010"
 WORD_BITS  = 16
 LEAD_BITS  = 2
-TAIL_BITS  = 10
+TAIL_BITS  = 2
+IDLE_BITS  = 10
 
 
 def thermal_voltage(celsius):
@@ -189,8 +190,11 @@ class Baseband:
                      0, len(self.outputs) - 1.000001)
         ix, iy = fx.astype(int), fy.astype(int)
         ax, ay = fx - ix, fy - iy
-        low = self.current[iy, ix] * (1 - ax) + self.current[iy, ix + 1] * ax
-        high = self.current[iy + 1, ix] * (1 - ax) + self.current[iy + 1, ix + 1] * ax
+        flat = self.current.ravel()
+        corner = iy * len(self.inputs) + ix
+        low = flat.take(corner) * (1 - ax) + flat.take(corner + 1) * ax
+        corner += len(self.inputs)
+        high = flat.take(corner) * (1 - ax) + flat.take(corner + 1) * ax
         return low + (high - low) * ay, (high - low) / y_step
 
     def step(self, output, difference, dt):
@@ -286,10 +290,12 @@ class Receiver:
         plus the offset.
         """
         words, bits = sent.shape
-        padded = np.zeros((words, bits + 2), dtype=float)
-        padded[:, 1:bits + 1] = sent
-        rows = np.arange(words)
+        columns = np.zeros((bits + 4, words))
+        columns[1:bits + 1] = np.asarray(sent, dtype=float).T
         first = LEAD_BITS * BIT_S + np.asarray(onsets, dtype=float)
+        if np.ptp(first) >= BIT_S:
+            raise ValueError("onsets must lie within one bit")
+        earliest = first.min()
         tau = match_time_constant()
         levels = np.linspace(0, 1, 257)
         log_drives = np.log(self.detector.drive(vpeak * levels))
@@ -304,12 +310,17 @@ class Receiver:
         for clock in range(clocks):
             result[:, clock] = (bb + self.gain * self.noise * rng.standard_normal(words)) > 0
             for _ in range(steps_per_clock):
+                # Every row is in bit k of the earliest row or still in bit k - 1
                 middle = time + 0.5 * STEP_S
-                bit = np.clip(np.floor((middle - first) / BIT_S), -1, bits)
-                since = np.maximum(middle - first - bit * BIT_S, 0)
-                index = bit.astype(int) + 1
-                now, before = padded[rows, index], padded[rows, index - 1]
-                level = before + (now - before) * (1 - np.exp(-since / tau))
+                k = min(int(np.floor((middle - earliest) / BIT_S)), bits + 1)
+                late = middle < first + k * BIT_S
+                since = np.maximum(middle - first - np.where(late, k - 1, k) * BIT_S, 0)
+                if k >= 0:
+                    now = np.where(late, columns[k], columns[k + 1])
+                    before = np.where(late, columns[k - 1], columns[k])
+                    level = before + (now - before) * (1 - np.exp(-since / tau))
+                else:
+                    level = columns[0]
                 drive = np.exp(np.interp(level, levels, log_drives))
                 gate = self.baseband.gate(shift + output)
                 emitter, output = self.detector.substep(emitter, output, drive, STEP_S, gate)
@@ -416,5 +427,10 @@ def draw_words(rng, count):
     return np.array([sent_bits(word) for word in words], dtype=bool)
 
 
-def frame_clocks():
-    return int(round((LEAD_BITS + len(PREAMBLE) + WORD_BITS + TAIL_BITS) * BIT_S / CLOCK_S))
+def frame_clocks(tail_bits=TAIL_BITS):
+    """Clocks of a frame: lead zeros, preamble, word and tail zeros.
+
+    Two tail bits hold the strobe of the last bit and any late 1. A frame for
+    the logic testbench ends in IDLE_BITS instead, so that the logic goes idle.
+    """
+    return int(round((LEAD_BITS + len(PREAMBLE) + WORD_BITS + tail_bits) * BIT_S / CLOCK_S))

@@ -44,7 +44,8 @@ def frames(model, vpeak, rng):
     alignments = np.repeat(np.arange(ALIGNMENTS) * receiver.CLOCK_S / ALIGNMENTS, WORDS_PER_ALIGNMENT)
     onsets = np.concatenate([alignments, rng.uniform(0, receiver.CLOCK_S, RANDOM_ONSETS)])
     sent = receiver.draw_words(rng, len(onsets))
-    decisions = model.decisions(sent, onsets, vpeak, receiver.frame_clocks(), model.offset, rng)
+    decisions = model.decisions(sent, onsets, vpeak, receiver.frame_clocks(receiver.IDLE_BITS),
+                                model.offset, rng)
     strobes, bits = receiver.recover(decisions)
     recovered = receiver.strobed_bits(strobes, bits)
     for row in range(len(onsets)):

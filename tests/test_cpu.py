@@ -50,7 +50,8 @@ def test_missing_folder_fails(tmp_path):
 def test_command_bench_runs_count_under_their_bench(tmp_path):
     write_run(tmp_path, "model", "tt/det", log(40.0, 20000))
     write_run(tmp_path, "model", "slow/slicer", log(90.0, 22000))
+    write_run(tmp_path, "model", "slow/trim/search_32", log(0.5, 0))
     write_run(tmp_path, "rx20", "tt", log(500.0, 150000))
     times, _ = cpu.bench_times(tmp_path)
-    assert sorted(times["model"]) == [(40.0, 20000), (90.0, 22000)]
+    assert sorted(times["model"]) == [(0.5, 0), (40.0, 20000), (90.0, 22000)]
     assert sorted(times) == ["model", "rx20"]
