@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. datasheet.rst  Frowake datasheet, first cut
+.. datasheet.rst  Frowake wake-up receiver datasheet
 .. ==============================================================================
 
 Frowake wake-up receiver front end
@@ -132,12 +132,15 @@ Passives and bipolars follow the transistors at slow and fast.
      - bcs
 
 Each row of the specification is given in the table below with its limit and its
-figure at each corner. The figures come from run B, ``signoff run
-signoff/frowake.toml`` on commit 750badd. In that run fw_det, fw_bb, fw_cmp and the
+figure at each corner. The figures come from run G, ``signoff run
+signoff/frowake.toml`` on commit 35a31ea. In that run fw_det, fw_bb, fw_cmp and the
 standard cells are schematics with estimated wire loads and fw_bias is extracted from
-its layout. The bias rows are labelled extracted and the others schematic. A dash
-marks a corner at which the row is not judged, and a stretch or reported row gates
-nothing. The rows of the model, the logic and the flow are not yet run.
+its layout. The bias rows are labelled extracted and the other transistor rows
+schematic. The model rows come from the model bench, whose block runs simulate the
+same netlists at each corner. The logic rows run the RTL in Icarus around the model's
+decision streams, and the flow rows time and check the routed logic with its extracted
+parasitics. A dash marks a corner at which the row is not judged, and a stretch or
+reported row gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -156,21 +159,21 @@ nothing. The rows of the model, the logic and the flow are not yet run.
      - \-
      - \-
      - schematic
-     - B
+     - G
    * - Bit errors, 8-bit pattern at 20 mV peak
      - 0
      - 0
      - 0
      - 0
      - schematic
-     - B
+     - G
    * - Bit errors, 8-bit pattern at 300 mV peak
      - 0
      - 0
      - 0
      - 0
      - schematic
-     - B
+     - G
    * - Bias output shift, 50 mV peak supply ripple at 1 MHz, 100 MHz and 1 GHz,
        worst (%)
      - -2 to 2
@@ -178,138 +181,146 @@ nothing. The rows of the model, the logic and the flow are not yet run.
      - -0.101
      - -0.051
      - extracted
-     - B
+     - G
    * - Bias input branch shift, 50 mV peak ripple, worst (%), reported
      - none
      - 0.009
      - 0.010
      - -0.064
      - extracted
-     - B
+     - G
    * - Bias output shift, 100 mV peak ripple, worst (%), stretch
      - -2 to 2
      - 0.307
      - 0.826
      - 0.204
      - extracted
-     - B
+     - G
    * - Supply sensitivity, largest \|S\| over 1.08 to 1.32 V
      - 0.3
      - 0.095
      - 0.107
      - 0.081
      - extracted
-     - B
+     - G
    * - Supply sensitivity, largest \|S\|, worst of 40 mismatch samples
      - 0.3
      - 0.123
      - 0.137
      - 0.104
      - extracted
-     - B
+     - G
    * - Offset after calibration at the detector output, magnitude, worst of 40
        samples (mV)
      - 0.5
-     - 0.30 (38 samples)
+     - 0.30 (39 samples)
      - \-
      - \-
      - schematic
-     - B
+     - G
    * - Offset before calibration, sigma of 40 samples (mV), reported
      - none
-     - 0.78 (38 samples)
+     - 0.79 (39 samples)
      - \-
      - \-
      - schematic
-     - B
+     - G
    * - Bias within 1% of its final value, from the supply rise (us)
      - 100
      - 11
      - 11
      - 11
      - schematic
-     - B
+     - G
    * - Calibration finished, from the supply rise (us)
      - 100
      - 78
      - 78
      - 78
      - schematic
-     - B
+     - G
    * - Supply current while listening, transistors only (uA)
      - 30
      - 13.5
      - \-
      - \-
      - schematic
-     - B
-   * - Word miss rate over 1e5 words at 20 mV peak, noise estimated
+     - G
+   * - Word miss rate over 1e5 words at 20 mV peak, residual offset of 0.5 mV of either sign, noise estimated
      - 1e-3
-     - not yet run
-     - not yet run
-     - not yet run
+     - 0
+     - 0
+     - 0
      - model
-     -
-   * - Model against transistors, baseband output at 20 mV peak (%)
+     - G
+   * - Model against transistors, baseband output at 20 mV peak, worst point (% of swing)
      - 10
-     - not yet run
-     - not yet run
-     - not yet run
+     - 5.3
+     - 5.6
+     - 5.1
      - model
-     -
-   * - Model against transistors, baseband output at 300 mV peak (%)
+     - G
+   * - Model against transistors, baseband output at 300 mV peak, worst point (% of swing)
      - 10
-     - not yet run
-     - not yet run
-     - not yet run
+     - 4.2
+     - 3.8
+     - 5.0
      - model
-     -
+     - G
    * - Logic, failed checks of the self-checking bench
      - 0
-     - not yet run
+     - 0
      - \-
      - \-
-     - RTL
-     -
+     - model
+     - G
    * - Logic, outputs unknown after reset
      - 0
-     - not yet run
-     - \-
-     - \-
-     - RTL
-     -
-   * - Logic, violations after the OpenROAD flow
      - 0
-     - not yet run
      - \-
      - \-
-     - routed
-     -
-   * - Logic, worst slack at the slow Liberty corner, 5% derate (ns)
+     - model
+     - G
+   * - Logic, routing, antenna and DRC violations after the OpenROAD flow
+     - 0
+     - 0
+     - \-
+     - \-
+     - extracted
+     - G
+   * - Logic, worst setup and hold slack at the slow Liberty corner, 5% derate (ns)
      - at least 0
-     - not yet run
+     - 0.291
      - \-
      - \-
-     - routed
-     -
-   * - Logic, worst slack at the fast Liberty corner, 5% derate (ns)
+     - extracted
+     - G
+   * - Logic, worst setup and hold slack at the fast Liberty corner, 5% derate (ns)
      - at least 0
-     - not yet run
+     - 0.123
      - \-
      - \-
-     - routed
-     -
+     - extracted
+     - G
 
-Of the 40 offset samples at tt, samples 14 and 27 stopped with "timestep too small" at
-a clock edge, so the two offset rows hold the 38 that finished and stay open (section
-7). The offset rows are judged at tt alone. The offset at slow and fast over 40 samples
-each, with the same kind of stops, is given in the Frowake verification record,
-section 5. The listening current holds the transistors alone, because the logic is
-simulated as events and draws no supply current. Its share will be estimated from the
-flow's power report.
+Of the 40 offset samples at tt, sample 14 stopped with "timestep too small" at a clock
+edge (71.0 us), so the two offset rows hold the 39 that finished and the offset row
+stays open (section 7). The 39 lie at -0.30 to +0.24 mV with trim codes 30 to 40, and
+the slicing threshold at the detector output is 1.72 to 2.10 mV. The offset rows are
+judged at tt alone. The offset at slow and fast over 40 samples each is given in the
+Frowake verification record, section 5.
+
+The listening current holds the transistors alone, because the logic is simulated as
+events and draws no supply current. The flow's power report gives the logic 4.69 uW at
+the slow Liberty corner (1.08 V) and 6.95 uW at the fast one (1.32 V) at 2 MHz, with
+the flow's default switching activity. This is an estimate. Taken as 5.3 uA, the worse
+of the two currents, it brings the listening current to about 18.8 uA against the
+30 uA limit. The slack rows are hold slack, and setup slack is about 399 ns at both
+corners. The flow's KLayout check also reports 13 global density and coverage items,
+which judge a whole chip with its fill and are left out of the violations (section 7).
 
 The decode runs hold the carrier at Qd's base within 5% of its nominal amplitude. The
-amplitudes measured in run B are listed in the following table.
+amplitudes measured in run G are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -391,58 +402,112 @@ the supply rise, are rows of section 3.
 5. Characteristic curves
 ------------------------
 
-The curves are drawn by ``frowake.plots`` (``make plots``) from the run folders of a
-sign-off run, and the pictures in doc/plots are its output. Those below come from the
-``signoff sim`` runs of ``signoff/frowake.toml`` listed in the following table. Their
-circuits and benches are those of run B, with the decode waveforms added to the rx20
-deck. Runs P2 and P3 give the same offset and supply figures as run B.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 50 14 26
-
-   * - Run
-     - Benches and corners
-     - Commit
-     - Curves
-   * - P1
-     - rx20 at tt
-     - 9a14a77
-     - decode
-   * - P2
-     - offset at tt, 40 samples
-     - 9a14a77
-     - offset
-   * - P3
-     - sens and psr at tt, slow and fast, sens with 40 samples at each
-     - 55875cc
-     - supply sensitivity, supply injection
+The curves are drawn by ``frowake.plots`` (``make plots``) from the run folders of run
+G and from the miss-rate sweep X6 (``make missrate``, recorded in the Frowake
+verification record, section 8). The pictures in doc/plots are its output.
 
 .. figure:: plots/decode_20mv_tt.png
 
-   Decode of the pattern 10110010 at 20 mV peak (schematic, tt, run P1). The detector
+   Decode of the pattern 10110010 at 20 mV peak (schematic, tt, run G). The detector
    output, the baseband output, the comparator's decisions at each clock edge, and
    rx_strobe with rx_bit are shown over the eight bits.
+
+.. figure:: plots/conversion.png
+
+   Detector output against the carrier at Qd's base at each corner, from the model
+   bench's detector block runs and from the model's conversion fitted to them
+   (schematic and model, run G).
+
+.. figure:: plots/agreement_tt.png
+
+   Baseband output for a burst of half a bit at 20 and 300 mV peak, transistors
+   against the model (schematic and model, tt, run G).
+
+.. figure:: plots/missrate.png
+
+   Word miss rate of the model against the carrier at Qd's base at the fast corner,
+   where the detector's signal is smallest against the threshold, over 1e5 words a
+   point with a residual offset of 0.5 mV of either sign (model, run X6). The rate
+   falls through 1e-3 between 18 and 19 mV.
 
 .. figure:: plots/offset_tt.png
 
    Offset at the detector output before and after calibration over 40 mismatch samples
-   (schematic, tt, run P2). Samples 14 and 27 stopped with "timestep too small" at 71
-   and 27 us and are marked at zero.
+   (schematic, tt, run G). Sample 14 stopped with "timestep too small" at 71.0 us and
+   is marked at zero.
 
 .. figure:: plots/sensitivity.png
 
    Largest \|S\| of the three bias outputs against supply at each corner, with the 40
-   mismatch samples of each corner in light lines (extracted, run P3).
+   mismatch samples of each corner in light lines (extracted, run G).
 
 .. figure:: plots/supply_injection.png
 
    Shift of the worst bias output against the frequency of a 50 mV and a 100 mV peak
-   supply ripple at each corner (extracted, run P3).
+   supply ripple at each corner (extracted, run G).
 
-The detector's conversion, the model's baseband output against the transistors at
-20 and 300 mV, and the word miss rate against amplitude are drawn by the same script
-from the model bench, which is not built yet (section 7).
+5.1 Receiver model
+~~~~~~~~~~~~~~~~~~
+
+The model (model/receiver.py) computes each stage from its equation with parameters
+taken from block runs at the same corner. The detector follows n VT ln I0(Vp/(n VT))
+with its follower, Ce, Rf and Cf, and discharges at the sink current once the follower
+is cut off. The baseband integrates the current that its pair and DAC deliver into
+the outputs, taken over input and output from a two-dimensional .dc sweep, so that it
+follows the pair's clipping at large inputs. The residual offset and the threshold
+come from a static repeat of the offset search on the baseband, and the comparator
+decides the sign at each clock with Gaussian noise added. The noise is an estimate:
+the integrated output noise of detector and baseband from .noise, and 0.5 mV rms
+assumed for the comparator, because ngspice's devices are silent in transient. The
+logic's bit recovery is repeated with the RTL's rules, and the logic bench checks the
+RTL against it on the same decision streams.
+
+The parameters at each corner are given in the following table (model, run G).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - Detector ideality n and carrier efficiency
+     - 1.038, 0.987
+     - 1.038, 0.986
+     - 1.049, 0.991
+   * - Detector output at 20 mV peak (mV)
+     - 3.51
+     - 3.96
+     - 3.08
+   * - Detector sink current (uA)
+     - 1.01
+     - 0.82
+     - 1.22
+   * - Ce, Cf (pF) and Rf (kOhm)
+     - 0.51, 1.02, 70.0
+     - 0.56, 1.12, 76.6
+     - 0.46, 0.92, 63.5
+   * - Baseband gain and pole (MHz)
+     - 8.39, 1.07
+     - 8.41, 0.88
+     - 7.97, 1.33
+   * - Trim code, residual offset (mV) and threshold (mV) of the calibrated baseband
+     - 34, 0.21, 1.89
+     - 34, 0.22, 2.00
+     - 34, 0.20, 1.80
+   * - Noise at the detector output, estimate (uV rms)
+     - 95
+     - 89
+     - 104
+
+The miss rate is run with the residual at 0.5 mV, the offset row's limit, of either
+sign, and the worse of the two is given. At 20 mV the fast corner leaves 3.08 - 1.80 -
+0.50 = 0.78 mV, or 7.5 times the noise estimate, between the signal and the slicing
+point, which is why no word of 1e5 is missed at any corner. The sweep X6 puts the
+1e-3 point between 18 and 19 mV at the fast corner. A word may hold no more than eight
+zeros in a row after the preamble's last 1, because the recovery goes idle after eight
+strobed zeros.
 
 6. Layout
 ---------
@@ -460,7 +525,8 @@ schematics with estimated wire loads.
    fw_bias layout, drawn from the built GDS by ``frowake.layout_png``.
 
 The checks of the drawn cell are given in the following table, from ``signoff run
-signoff/fw_bias.toml`` and ``make rules`` on commit 750badd.
+signoff/fw_bias.toml`` (run G) and ``make rules`` on commit 750badd, whose layout is
+unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -480,8 +546,8 @@ signoff/fw_bias.toml`` and ``make rules`` on commit 750badd.
 7. Open items
 -------------
 
-The items below are not built or not met yet. They are listed with their reasons in the
-project's pending list, which every CI run prints.
+The items below are not met yet or are left out of a check. They are listed with their
+reasons in the project's pending list, which every CI run prints.
 
 .. list-table::
    :header-rows: 1
@@ -490,23 +556,19 @@ project's pending list, which every CI run prints.
    * - Item
      - State
    * - Offset after calibration
-     - Samples 14 and 27 at tt stop with "timestep too small" at a clock edge, naming
-       a Q2 unit of fw_bias, so the row has no figure for them. The 38 that finish lie
-       at -0.30 to +0.21 mV.
-   * - Model bench
-     - Not built. The word miss rate over 1e5 words at 20 mV and the model's agreement
-       with the transistors at 20 and 300 mV have no figure, and the conversion,
-       agreement and miss-rate curves are not drawn.
-   * - Logic bench
-     - Not built as a sign-off command bench. The Icarus bench under pytest reports no
-       failed check and no unknown output after reset.
-   * - Flow bench
-     - Not built. Violations, slack at slow and fast with a 5% derate, and the logic's
-       power estimate have no figure.
-   * - Planted faults
-     - The circuit fault that must move a figure of the model and the fault in
-       frowake_ctrl are not planted. The planted dac_sink_diode fault is caught at tt
-       and fast, but its startup run at slow stops with "timestep too small".
+     - Sample 14 at tt stops with "timestep too small" at a clock edge, naming a Q2
+       unit of fw_bias, so the row has no figure for it. The 39 that finish lie at
+       -0.30 to +0.24 mV.
+   * - Planted fault dac_sink_diode
+     - Caught at tt and fast, but its startup run at slow stops with "timestep too
+       small", which the fault check counts as no catch.
    * - Open reference mirror gate
      - Not planted, because its startup run stops with "timestep too small" instead of
        failing the bias settling row.
+   * - Heavy MSB
+     - With an MSB 30% heavier than nominal the binary search cannot reach offsets of
+       32.1 to 41.6 codes. The logic bench prints it and no row judges it.
+   * - Density rules of the flow
+     - The flow's KLayout check reports 13 global density and coverage items, which
+       judge a whole chip with its fill. The flow bench prints them apart from its
+       violations.

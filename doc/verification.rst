@@ -44,6 +44,11 @@ schematic in that sense. The runs are listed in the following table.
      - 9a149ac
      - 300 mV carrier through the offset search, then the 20 mV pattern, at
        tt, slow and fast
+   * - X6
+     - missrate
+     - 63f0afa
+     - the model bench at fast, then the model's word miss rate from 15 to
+       30 mV, 1e5 words a point
 
 2. Corner crossings
 -------------------
@@ -269,6 +274,10 @@ fw_bias and reltol = 1e-4.
      - 7
      - 38
      - 2 (samples 14, 27)
+   * - offset, tt, 40 samples, source impedance of 70 kOhm (run G)
+     - 7
+     - 39
+     - 1 (sample 14)
    * - offset, tt, samples 1 to 16 (run C, see below)
      - 1
      - 16
@@ -289,10 +298,10 @@ fw_bias and reltol = 1e-4.
      - 1
      - 2
      - 1 (slow, 76.5 us)
-   * - startup in the copy with the planted fault dac_sink_diode
+   * - startup in the copy with the planted fault dac_sink_diode (run B, run G)
      - 7
-     - 2
-     - 1 (slow, 81.5 us)
+     - 4
+     - 2 (slow, 81.5 us, in both)
    * - rx20 and rx300 at tt, slow and fast (two sign-off runs), crossings (X1),
        mid amplitudes (X3) and phases (X2)
      - 7
@@ -316,8 +325,17 @@ Because so many unrelated changes move a stop to another edge or another run, no
 single change was shown to remove them, and none of these was adopted for that
 purpose.
 
+Run G is the sign-off run of commit 35a31ea, whose offset deck gives the detector's
+output impedance 70 kOhm of filter resistance in place of 159 kOhm (the note on the
+detector's filter resistor). Sample 27 finished there and sample 14 stopped at the same
+edge as before, which is one more case of a stop moved by an unrelated change.
+
+The model bench first took its residual offset from the offset deck run without
+mismatch, and that run stopped at slow. The model now takes it from a static repeat of
+the search, which has no clock (doc/notes).
+
 The stops make two items fail, and both stay in signoff/pending with their reasons:
-offset_trimmed, which has no figure for samples 14 and 27, and the planted fault
+offset_trimmed, which has no figure for sample 14, and the planted fault
 dac_sink_diode, whose run at slow stops before it can fail.
 
 

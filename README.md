@@ -38,45 +38,63 @@ offset search is not trimmed out as offset.
 
 ## 2. Results
 
-The figures below come from run B, `signoff run signoff/frowake.toml` on commit 750badd,
-whose circuits, benches and measurements are those of this release. fw_det, fw_bb,
-fw_cmp and the kit's standard cells are schematics with estimated wire loads, and fw_bias
-is extracted from its layout. The bias rows are labelled extracted and the others
-schematic. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -10 C) and fast (ff, 1.32 V,
-70 C). Limits are the specification's, and rows marked stretch gate nothing.
+The figures below come from run G, `signoff run signoff/frowake.toml` on commit
+35a31ea. fw_det, fw_bb, fw_cmp and the kit's standard cells are schematics with
+estimated wire loads, and fw_bias is extracted from its layout. The bias rows are
+labelled extracted, the other transistor rows schematic, and the model's rows model.
+The logic rows run the RTL in Icarus around the model's decision streams, and the flow
+rows check the routed logic with its extracted parasitics. Corners are tt (1.20 V,
+27 C), slow (ss, 1.08 V, -10 C) and fast (ff, 1.32 V, 70 C). Limits are the
+specification's, and rows marked stretch gate nothing. The datasheet,
+doc/datasheet.rst, gives the same rows with the main curves.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Bit errors, 20 mV pattern (schematic, run B) | 0 | 0 | 0 | 0 |
-| Bit errors, 300 mV pattern (schematic, run B) | 0 | 0 | 0 | 0 |
-| Carrier at Qd's base, 20 mV run (mV, schematic, run B) | 19 to 21 | 19.99 | 20.00 | 19.96 |
-| Carrier at Qd's base, 300 mV run (mV, schematic, run B) | 285 to 315 | 298.6 | 298.9 | 296.6 |
-| Bias output shift, 50 mV at 1 MHz, 100 MHz, 1 GHz, worst (%, extracted, run B) | -2 to 2 | 0.080 | -0.101 | -0.051 |
-| Bias output shift, 100 mV, worst (%, extracted, run B), stretch | -2 to 2 | 0.307 | 0.826 | 0.204 |
-| Bias input branch shift, 50 mV, worst (%, extracted, run B), reported | none | 0.009 | 0.010 | -0.064 |
-| Supply sensitivity, largest S over 1.08 to 1.32 V (extracted, run B) | 0.3 | 0.095 | 0.107 | 0.081 |
-| Supply sensitivity, worst of 40 mismatch samples (extracted, run B) | 0.3 | 0.123 | 0.137 | 0.104 |
-| Offset after calibration, worst of 38 samples (mV, schematic, run B), see below | 0.5 | 0.30 | | |
-| Offset before calibration, sigma of 38 samples (mV, schematic, run B), reported | none | 0.78 | | |
-| Slicing threshold at the detector output, 38 samples (mV, schematic, run B) | | 1.72 to 2.20 | | |
-| Bias settled within 1% (us, schematic, run B) | 100 | 11 | 11 | 11 |
-| Calibration finished (us, schematic, run B) | 100 | 78 | 78 | 78 |
-| Supply current while listening, transistors only (uA, schematic, run B) | 30 | 13.5 | | |
+| Bit errors, 20 mV pattern (schematic, run G) | 0 | 0 | 0 | 0 |
+| Bit errors, 300 mV pattern (schematic, run G) | 0 | 0 | 0 | 0 |
+| Carrier at Qd's base, 20 mV run (mV, schematic, run G) | 19 to 21 | 19.99 | 20.00 | 19.96 |
+| Carrier at Qd's base, 300 mV run (mV, schematic, run G) | 285 to 315 | 298.6 | 298.9 | 296.6 |
+| Bias output shift, 50 mV at 1 MHz, 100 MHz, 1 GHz, worst (%, extracted, run G) | -2 to 2 | 0.080 | -0.101 | -0.051 |
+| Bias output shift, 100 mV, worst (%, extracted, run G), stretch | -2 to 2 | 0.307 | 0.826 | 0.204 |
+| Bias input branch shift, 50 mV, worst (%, extracted, run G), reported | none | 0.009 | 0.010 | -0.064 |
+| Supply sensitivity, largest S over 1.08 to 1.32 V (extracted, run G) | 0.3 | 0.095 | 0.107 | 0.081 |
+| Supply sensitivity, worst of 40 mismatch samples (extracted, run G) | 0.3 | 0.123 | 0.137 | 0.104 |
+| Offset after calibration, worst of 39 samples (mV, schematic, run G), see below | 0.5 | 0.30 | | |
+| Offset before calibration, sigma of 39 samples (mV, schematic, run G), reported | none | 0.79 | | |
+| Slicing threshold at the detector output, 39 samples (mV, schematic, run G) | | 1.72 to 2.10 | | |
+| Bias settled within 1% (us, schematic, run G) | 100 | 11 | 11 | 11 |
+| Calibration finished (us, schematic, run G) | 100 | 78 | 78 | 78 |
+| Supply current while listening, transistors only (uA, schematic, run G) | 30 | 13.5 | | |
+| Word miss rate, 1e5 words at 20 mV, noise estimated (model, run G) | 1e-3 | 0 | 0 | 0 |
+| Model against transistors, baseband at 20 mV (%, model, run G) | 10 | 5.3 | 5.6 | 5.1 |
+| Model against transistors, baseband at 300 mV (%, model, run G) | 10 | 4.2 | 3.8 | 5.0 |
+| Logic bench, failed checks (model, run G) | 0 | 0 | | |
+| Logic, outputs unknown after reset (model, run G) | 0 | 0 | | |
+| Flow, routing, antenna and DRC violations (extracted, run G) | 0 | 0 | | |
+| Flow, worst slack at slow and at fast Liberty, 5% derate (ns, extracted, run G) | 0 | 0.291, 0.123 | | |
 
-Of the 40 offset samples at tt, samples 14 and 27 stopped with "timestep too small" at a
-clock edge (71.0 and 27.0 us), naming a Q2 unit of fw_bias, so the offset row has no
-figure for them and stays open in signoff/pending. The 38 that finished lie at -0.30 to
-+0.21 mV (mean -0.013 mV) with trim codes 30 to 40. Section 7 of doc/verification.rst
-gives what was found and tried about these stops.
+Of the 40 offset samples at tt, sample 14 stopped with "timestep too small" at a clock
+edge (71.0 us), naming a Q2 unit of fw_bias, so the offset row has no figure for it and
+stays open in signoff/pending. The 39 that finished lie at -0.30 to +0.24 mV with trim
+codes 30 to 40. Section 7 of doc/verification.rst gives what was found and tried about
+these stops.
+
+The listening current is that of the transistors alone, because the logic runs as
+events and draws nothing from the supply. The flow's power report gives the logic 4.69
+uW at the slow Liberty corner and 6.95 uW at the fast one at 2 MHz, with default
+switching activity. This is an estimate. Taken as 5.3 uA, it brings the listening
+current to about 18.8 uA. The model's word miss rate holds the residual offset at the
+offset row's limit of 0.5 mV, with either sign, and its noise is the .noise estimate of
+detector and baseband with 0.5 mV rms assumed for the comparator. At the fast corner
+the rate falls through 1e-3 between 18 and 19 mV (run X6 of doc/verification.rst).
+The logic bench feeds the RTL 128 words of the model's decisions at 20 and 300 mV, at
+8 clock alignments and random onsets, besides its directed groups. With a 30% heavy MSB
+the search misses, which stays a listed case.
 
 The offset and threshold rows at slow and fast, the corner crossings, the decode at 50,
-100 and 200 mV, the sweep of the data start over the clock phases, and the run with a
-300 mV carrier through the offset search are recorded in doc/verification.rst. The
-listening current is that of the transistors alone, because the logic runs as events
-and draws nothing from the supply. The logic's share is to come from the flow's power
-report as an estimate. The Icarus bench of the logic (pytest) reports no failure and no
-unknown output after reset, and its search sweep over 641 comparator offsets leaves at
-most 0.50 code. With a 30% heavy MSB the search misses, which stays a listed case.
+100 and 200 mV, the sweep of the data start over the clock phases, the run with a
+300 mV carrier through the offset search and the miss rate against amplitude are
+recorded in doc/verification.rst.
 
 ## 3. Ports
 
@@ -103,15 +121,18 @@ settling cycles and 7 votes each, and raises cal_done 132 cycles after the relea
 (about 66 us at 2 MHz). rf_in is connected to the detector from then on. With thr high
 the receiver slices 2 mV above the trimmed zero at the detector output. Each bit is timed
 from a confirmed 0-to-1 change of rx_data, and rx_bit is valid while rx_strobe is high.
-The search runs once per reset, so a new offset trim needs a new reset.
+The search runs once per reset, so a new offset trim needs a new reset. A wake-up word may hold no
+more than eight zeros in a row after the preamble's last 1, because the recovery goes
+idle after eight strobed zeros.
 
 ## 5. Set-up and tests
 
 The project needs `signoff`, the sign-off command of this machine kind, together with
-ngspice 45, Icarus Verilog, Yosys, Magic, Python 3, a Python with the klayout module
-(`$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off. While items stay open in `signoff/pending`, the last line
-is SIGNOFF OPEN.
+ngspice 45, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in
+`$FLOW_HOME`, KLayout, Magic, Python 3 with NumPy, a Python with the klayout module
+(`$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line
+is SIGNOFF PASS is signed off. While items stay open in `signoff/pending`, the last
+line is SIGNOFF OPEN.
 
 The main job, the 20 mV receiver run at the typical corner, builds the logic and the
 layout and prints the decoded bits:
@@ -128,35 +149,46 @@ the open items, run pytest and print the CPU time of every bench:
 sh .ci/run
 ```
 
+`frowake.toml` holds three command benches besides the decks. `python3 -m model.bench`
+runs the model's block runs at each corner and prints the model's rows.
+`python3 -m frowake.logic` runs the Icarus testbench with the model's decision streams
+(`python3 -m model.streams`), and `flow/run.sh` takes frowake_ctrl through the stock
+OpenROAD flow and times it at the slow and fast Liberty corners.
+
 The sweeps that are too long for CI are make targets, and doc/verification.rst records
-their results: `crossings`, `midamp`, `phases`, `offset-corners` and `rxsearch`
-(`make sweeps` runs them all). `make rules` prints the project's own measure of LU.b and
-the wide-metal spacing rules on the drawn bias cell, and `make layout-picture` redraws
-doc/fw_bias_layout.png.
+their results: `crossings`, `midamp`, `phases`, `offset-corners`, `rxsearch` and
+`missrate` (`make sweeps` runs them all). `make plots` redraws the datasheet's curves
+from the last sign-off run, `make flow` runs the flow alone, `make rules` prints the
+project's own measure of LU.b and the wide-metal spacing rules on the drawn bias cell,
+and `make layout-picture` redraws doc/fw_bias_layout.png.
 
 ## 6. CPU time
 
 Finding R2 of the design review asked for the CPU time of the longest runs. `.ci/run`
 adds up ngspice's own analysis time (rusage) for every run of every bench and prints it
-with CI's wall time. The following table gives those figures from run E, `.ci/run` in a
-fresh clone of commit 722c6e2 with an empty HOME on an otherwise idle machine of 8
-cores (one thread per ngspice run, faults included). Its rows and figures equal run B's.
+with CI's wall time. The following table gives those figures for run G (one thread per
+ngspice run, faults included), while one core of the machine's 8 ran the miss-rate
+sweep. The model's runs are its block runs, 15 at each corner, in the bench and in the
+copy with the planted threshold fault.
 
 | Bench | Runs | CPU-minutes, all runs | Longest run (s) | Points of the longest run |
 |---|---|---|---|---|
-| rx20 | 3 | 28.2 | 581 | 141,006 |
-| rx300 | 3 | 29.8 | 615 | 141,533 |
-| offset | 40 | 68.0 | 115 | 22,549 |
-| psr | 18 | 23.6 | 222 | 114,008 |
-| startup (3 clean, 3 with the planted fault) | 6 | 11.5 | 130 | 20,912 |
+| rx20 | 3 | 30.0 | 612 | 141,006 |
+| rx300 | 3 | 31.6 | 643 | 141,533 |
+| offset | 40 | 72.5 | 117 | 22,546 |
+| psr | 18 | 24.3 | 226 | 114,008 |
+| startup (3 clean, 3 with the planted fault) | 6 | 10.5 | 112 | 21,126 |
+| model (3 clean, 3 with the planted fault) | 90 | 11.5 | 51 | 19,712 |
 | sens (both configurations) | 126 | 0.5 | 0.4 | 25 |
-| Total | 196 | 161.6 | | |
+| Total | 286 | 180.9 | | |
 
-Run E took 1402 s, against CI's budget of 30 minutes on 8 cores and 200 CPU-minutes.
-On a 2-core machine the same 161.6 CPU-minutes come to about 81 minutes of simulation,
-within CI's limit of 2 hours. The CPU count grows with the machine's load: an earlier
-run of `.ci/run` (run D, commit 0bc8042) that shared the cores with three sweeps printed
-337.7 CPU-minutes and 2721 s for the same points.
+The budget is 30 minutes on 8 cores and 200 CPU-minutes of ngspice. Run G's spec checks
+took 1451 s and its faults 437 s, with the model bench last in line. The model bench
+now comes first in `frowake.toml`, so that its Python (about 2 minutes a corner, for
+2e5 words) runs beside the receiver runs. On a 2-core machine 181 CPU-minutes come to
+about 90 minutes of simulation, within CI's limit of 2 hours. The CPU count grows with
+the machine's load, so the figures of an idle run are the ones to hold against the
+budget.
 
 ## 7. Layout
 
@@ -196,12 +228,14 @@ the extracted cell.
 
 ## 8. Open items
 
-Everything of the specification that is not built or not met yet is listed, with its
-reason, in `signoff/pending`, which the tests print. Two items there come from solver
-stops rather than from the circuit: offset samples 14 and 27 at tt, and the startup run
-at slow in the copy with the planted dac sink fault, stop with "timestep too small" at
-a clock edge. doc/verification.rst (section 7) counts every stop met and what was
-tried. An open reference mirror gate, the case of finding R4, stops its run in the same
-way and is not planted. The design review's findings and the tests that cover them are
-in `doc/design_review.rst`, and each design failure met on the way has a note in
-`doc/notes/`.
+Everything of the specification that is not met yet, or is left out of a check, is
+listed with its reason in `signoff/pending`, which the tests print. Two items there
+come from solver stops rather than from the circuit: offset sample 14 at tt, and the
+startup run at slow in the copy with the planted dac sink fault, stop with "timestep
+too small" at a clock edge. doc/verification.rst (section 7) counts every stop met and
+what was tried. An open reference mirror gate, the case of finding R4, stops its run
+in the same way and is not planted. The heavy-MSB case of the search stays a listed
+miss, and the flow's global density rules, which judge a whole chip with its fill, are
+printed apart from the flow's violations. The design review's findings and the tests
+that cover them are in `doc/design_review.rst`, and each design failure met on the way
+has a note in `doc/notes/`.
