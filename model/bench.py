@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks
+from model import blocks, command
 from model import receiver
 
 WORDS          = 100_000
@@ -233,8 +233,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (blocks.BlockError, ValueError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "model bench", (blocks.BlockError, ValueError, OSError)))

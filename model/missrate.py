@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bench, streams
+from model import bench, command, streams
 
 
 def main(argv=None):
@@ -36,8 +36,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, OSError) as error:
-        print(f"model.missrate failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "model.missrate"))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import receiver
+from model import command, receiver
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "tests" / "cases" / "logic" / "model_tt.json"
@@ -73,8 +73,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, OSError) as error:
-        print(f"model.streams failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "model.streams"))
