@@ -271,3 +271,20 @@ def test_streams_hold_idle_margins_and_the_model_recovery(tmp_path):
         strobes, bits = receiver.recover(np.array([[int(c) for c in decisions]]))
         assert receiver.strobed_bits(strobes, bits)[0] == model_bits
         assert model_bits.startswith(sent)
+
+
+def test_baseband_load_of_the_wrong_shape_fails(tmp_path):
+    (tmp_path / "model_bb_load.txt").write_text("v-sweep delivered\n0.0 1e-6\n0.1 2e-6\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.baseband_load(tmp_path)
+
+
+def test_baseband_load_reads_rows_by_output(tmp_path):
+    inputs, outputs = blocks.LOAD_INPUTS, blocks.LOAD_OUTPUTS
+    lines = ["v-sweep delivered"]
+    for y in outputs:
+        lines += [f"{x:.6e} {1e-6 * x - 2e-6 * y:.6e}" for x in inputs]
+    (tmp_path / "model_bb_load.txt").write_text("\n".join(lines) + "\n")
+    table = blocks.baseband_load(tmp_path)["current_a"]
+    assert table[0, -1] == pytest.approx(1e-6 * inputs[-1] - 2e-6 * outputs[0], rel=1e-5)
+    assert table[-1, 0] == pytest.approx(1e-6 * inputs[0] - 2e-6 * outputs[-1], rel=1e-5)
