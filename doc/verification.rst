@@ -339,3 +339,38 @@ offset_trimmed, which has no figure for sample 14, and the planted fault
 dac_sink_diode, whose run at slow stops before it can fail.
 
 
+
+8. Word miss rate against amplitude
+-----------------------------------
+
+Run X6 ran the model bench at fast, the corner where the detector's output at 20 mV
+(3.08 mV) stands least above its slicing point (1.80 mV threshold plus 0.50 mV of
+residual offset), and then the model's word miss rate over 1e5 words at each carrier
+amplitude at Qd's base, with the residual offset at 0.5 mV of either sign and the worse
+of the two kept. The figures are labelled model, and the noise is the estimate of the
+model bench. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Carrier (mV peak)
+     - Words missed of 1e5
+     - Word miss rate
+   * - 15, 16, 17
+     - 100,000
+     - 1
+   * - 18
+     - 38,021
+     - 0.38
+   * - 19
+     - 3
+     - 3e-5
+   * - 20 to 30, in 1 mV steps
+     - 0
+     - 0
+
+The rate falls through the specification's 1e-3 between 18 and 19 mV. Below 18 mV the
+detector's settled output no longer clears the slicing point with the offset against
+it, and every word is lost. An earlier run of the same sweep (commit 35a31ea, frames of
+ten tail bits, other noise draws) gave 0.38 at 18 mV and 6e-5 at 19 mV.
