@@ -372,5 +372,5 @@ model bench. They are listed in the following table.
 
 The rate falls through the specification's 1e-3 between 18 and 19 mV. Below 18 mV the
 detector's settled output no longer clears the slicing point with the offset against
-it, and every word is lost. An earlier run of the same sweep (commit 35a31ea, frames of
+it, and every word is lost. An earlier run of the same sweep (commit a1c87cb, frames of
 ten tail bits, other noise draws) gave 0.38 at 18 mV and 6e-5 at 19 mV.
