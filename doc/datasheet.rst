@@ -502,9 +502,10 @@ The parameters at each corner are given in the following table (model, run G).
      - 104
 
 The miss rate is run with the residual at 0.5 mV, the offset row's limit, of either
-sign, and the worse of the two is given. At 20 mV the fast corner leaves 3.08 - 1.80 -
-0.50 = 0.78 mV, or 7.5 times the noise estimate, between the signal and the slicing
-point, which is why no word of 1e5 is missed at any corner. The sweep X6 puts the
+sign, and the worse of the two is given. At 20 mV the fast corner leaves 0.78 mV
+(3.08 mV of signal less 1.80 mV of threshold and 0.50 mV of offset), or 7.5 times the
+noise estimate, between the signal and the slicing point, so no word of 1e5 is missed
+at any corner. The sweep X6 puts the
 1e-3 point between 18 and 19 mV at the fast corner. A word may hold no more than eight
 zeros in a row after the preamble's last 1, because the recovery goes idle after eight
 strobed zeros.
