@@ -7,7 +7,7 @@ import json
 import re
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +16,7 @@ from model import blocks, command
 from model import receiver
 
 WORDS          = 100_000
-CHUNK          = 25_000
+CHUNK          = 12_500
 SEED           = 20261225
 VPEAK_20MV     = "8.16m"
 VPEAK_300MV    = "122m"
@@ -128,30 +128,46 @@ def agreement(model, burst, rest):
 # Word miss rate
 # ------------------------------------------------------------------------------
 
-def miss_rate(model, vpeak, offset, words=WORDS, seed=SEED):
-    """Share of words missed at a carrier of vpeak at the base, for one offset."""
-    rng = np.random.default_rng(seed)
-    missed = 0
-    for first in range(0, words, CHUNK):
-        count = min(CHUNK, words - first)
-        sent = receiver.draw_words(rng, count)
-        onsets = rng.uniform(0, receiver.CLOCK_S, count)
-        decisions = model.decisions(sent, onsets, vpeak, receiver.frame_clocks(), offset, rng)
-        strobes, bits = receiver.recover(decisions)
-        missed += int(receiver.word_misses(strobes, bits, sent).sum())
-    return missed / words, missed
+def chunk_misses(model, vpeak, offset, seed, first, count):
+    """Words missed in one chunk, with its own random stream."""
+    rng = np.random.default_rng([seed, first])
+    sent = receiver.draw_words(rng, count)
+    onsets = rng.uniform(0, receiver.CLOCK_S, count)
+    decisions = model.decisions(sent, onsets, vpeak, receiver.frame_clocks(), offset, rng)
+    strobes, bits = receiver.recover(decisions)
+    return int(receiver.word_misses(strobes, bits, sent).sum())
 
 
-def worst_miss_rate(model, vpeak, words=WORDS):
+def miss_rates(model, vpeak, offsets, words=WORDS, seed=SEED, jobs=1):
+    """Share of words missed at a carrier of vpeak at the base, for each offset.
+
+    The words are cut into chunks of fixed seeds, so the result does not
+    depend on how many processes share the work.
+    """
+    tasks = [(offset, first, min(CHUNK, words - first))
+             for offset in offsets for first in range(0, words, CHUNK)]
+    if jobs > 1:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            counts = list(pool.map(chunk_misses, *zip(*[(model, vpeak, offset, seed, first, count)
+                                                        for offset, first, count in tasks])))
+    else:
+        counts = [chunk_misses(model, vpeak, offset, seed, first, count)
+                  for offset, first, count in tasks]
+    missed = {offset: 0 for offset in offsets}
+    for (offset, _, _), count in zip(tasks, counts):
+        missed[offset] += count
+    return {offset: (count / words, count) for offset, count in missed.items()}
+
+
+def worst_miss_rate(model, vpeak, words=WORDS, jobs=1):
     """Worst miss rate with the residual offset at either sign.
 
     A part that passes the offset row can hold any residual up to its limit,
     so both signs are run at the larger of that limit and the block run's.
     """
     residual = max(OFFSET_LIMIT, abs(model.offset))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        rates = list(pool.map(lambda sign: miss_rate(model, vpeak, sign * residual, words)[0], (1, -1)))
-    return max(rates), residual
+    rates = miss_rates(model, vpeak, (residual, -residual), words, jobs=jobs)
+    return max(rate for rate, _ in rates.values()), residual
 
 
 def compact_json(record):
@@ -167,7 +183,7 @@ def compact_json(record):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.bench")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--words", type=int, default=WORDS)
     args = parser.parse_args(argv)
 
@@ -191,7 +207,7 @@ def main(argv=None):
                         "model_mv": (1e3 * predicted).tolist(), "worst_pct": worst}
 
     vpeak = runs["burst_20mv"]["vpeak_v"]
-    rate, residual = worst_miss_rate(model, vpeak, args.words)
+    rate, residual = worst_miss_rate(model, vpeak, args.words, args.jobs)
     figures["word_miss_rate"] = rate
 
     parameters = {

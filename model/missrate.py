@@ -20,6 +20,7 @@ def main(argv=None):
     parser.add_argument("--high-mv", type=float, default=30.0)
     parser.add_argument("--step-mv", type=float, default=1.0)
     parser.add_argument("--words", type=int, default=bench.WORDS)
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
 
     model = streams.load(args.params)
@@ -27,8 +28,9 @@ def main(argv=None):
     residual = max(bench.OFFSET_LIMIT, abs(model.offset))
     lines = ["corner,vpeak_mv,words,misses,word_miss_rate"]
     for vpeak_mv in np.arange(args.low_mv, args.high_mv + 0.5 * args.step_mv, args.step_mv):
-        worst = max(bench.miss_rate(model, 1e-3 * vpeak_mv, sign * residual, args.words)
-                    for sign in (1, -1))
+        rates = bench.miss_rates(model, 1e-3 * vpeak_mv, (residual, -residual), args.words,
+                                 jobs=args.jobs)
+        worst = max(rates.values())
         lines.append(f"{corner},{vpeak_mv:.1f},{args.words},{worst[1]},{worst[0]:.6g}")
         print(lines[-1], flush=True)
     Path(args.out).write_text("\n".join(lines) + "\n")

@@ -202,10 +202,33 @@ class Stub:
 
 @pytest.mark.parametrize("rates", [{1: 0.2, -1: 0.0}, {1: 0.0, -1: 0.2}])
 def test_worst_miss_rate_takes_the_worse_sign(monkeypatch, rates):
-    def fake(model, vpeak, offset, words):
-        return rates[1 if offset > 0 else -1], 0
-    monkeypatch.setattr(bench, "miss_rate", fake)
+    def fake(model, vpeak, offsets, words, jobs):
+        return {offset: (rates[1 if offset > 0 else -1], 0) for offset in offsets}
+    monkeypatch.setattr(bench, "miss_rates", fake)
     assert bench.worst_miss_rate(Stub(), 0.02, 10) == (0.2, bench.OFFSET_LIMIT)
+
+
+def small_receiver(threshold):
+    stage = linear_stage()
+    stage.gate_low = stage.gate_high = 0.1e-12
+    return receiver.Receiver(detector=detector(), baseband=stage, threshold=threshold,
+                             offset=0.0, noise=0.1e-3, gain=8.0)
+
+
+def test_miss_rate_is_the_same_over_any_number_of_processes(monkeypatch):
+    monkeypatch.setattr(bench, "CHUNK", 6)
+    model = small_receiver(3.8e-3)
+    alone = bench.miss_rates(model, 0.02, (0.5e-3, -0.5e-3), words=12, jobs=1)
+    shared = bench.miss_rates(model, 0.02, (0.5e-3, -0.5e-3), words=12, jobs=2)
+    assert alone == shared
+
+
+def test_miss_rate_known_answers():
+    # 20 mV gives about 3.9 mV at the detector: a 2 mV threshold passes every
+    # word, and a 6 mV threshold loses every word
+    words = 8
+    assert bench.miss_rates(small_receiver(2e-3), 0.02, (0.0,), words)[0.0] == (0.0, 0)
+    assert bench.miss_rates(small_receiver(6e-3), 0.02, (0.0,), words)[0.0] == (1.0, words)
 
 
 # ------------------------------------------------------------------------------
