@@ -18,10 +18,15 @@ def exactly(value):
     return pytest.approx(value, rel=1e-9, abs=0)
 
 
+# The KLayout report is kept as plain XML and put in place as the flow names it
+DRC_REPORT = CASE / "drc_report.xml"
+
+
 @pytest.fixture
 def work(tmp_path):
     copy = tmp_path / "flow"
     shutil.copytree(CASE, copy)
+    shutil.copy(DRC_REPORT, copy / "reports" / TAIL / "6_drc.lyrdb")
     return copy
 
 
@@ -29,8 +34,8 @@ def work(tmp_path):
 # Whole run
 # ------------------------------------------------------------------------------
 
-def test_case_figures():
-    values, notes = flow.figures(str(CASE))
+def test_case_figures(work):
+    values, notes = flow.figures(str(work))
     # 2 route, 1 antenna net (not its 4 pins), 3 + 0 placement, 1 + 0 + 2
     # electrical and 2 KLayout items; the 3 density items stay apart.
     assert values["violations"] == 11
@@ -48,8 +53,8 @@ def test_case_figures():
     assert any("estimate" in note for note in notes)
 
 
-def test_main_prints_figures(capsys):
-    assert flow.main([str(CASE)]) == 0
+def test_main_prints_figures(work, capsys):
+    assert flow.main([str(work)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "violations = 11" in lines
     assert "slack_slow_ns = 0.2908" in lines
@@ -122,7 +127,7 @@ def test_garbled_power_fails(old, new):
 # ------------------------------------------------------------------------------
 
 def test_drc_items_split_rules_from_density():
-    text = (CASE / "reports" / TAIL / "6_drc.lyrdb").read_text()
+    text = DRC_REPORT.read_text()
     assert flow.drc_counts(text) == (2, 3)
 
 
@@ -132,7 +137,7 @@ def test_drc_items_split_rules_from_density():
     ("</report-database>", ""),
 ])
 def test_garbled_drc_report_fails(old, new):
-    text = (CASE / "reports" / TAIL / "6_drc.lyrdb").read_text()
+    text = DRC_REPORT.read_text()
     assert old in text
     with pytest.raises(flow.FlowError):
         flow.drc_counts(text.replace(old, new, 1))
