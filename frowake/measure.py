@@ -185,18 +185,26 @@ def worst(figures):
     return name, figures[name]
 
 
-def sensitivity(supply, current):
-    """Largest |(V/I) dI/dV| over a supply sweep, by central differences."""
+def sensitivity_curve(supply, current):
+    """(supply, |(V/I) dI/dV|) at each inner point of a sweep, by central differences."""
     if len(supply) < 3 or len(supply) != len(current):
         raise MeasureError("a sweep needs three or more points of supply and current")
-    largest = 0.0
+    if any(b <= a for a, b in zip(supply, supply[1:])):
+        raise MeasureError("the supply does not rise at every point of the sweep")
+    points, values = [], []
     for index in range(1, len(supply) - 1):
         span = supply[index + 1] - supply[index - 1]
         if span <= 0 or current[index] <= 0:
             raise MeasureError(f"sweep point {index}: supply not increasing or current not positive")
         slope = (current[index + 1] - current[index - 1]) / span
-        largest = max(largest, abs(supply[index] / current[index] * slope))
-    return largest
+        points.append(supply[index])
+        values.append(abs(supply[index] / current[index] * slope))
+    return points, values
+
+
+def sensitivity(supply, current):
+    """Largest |(V/I) dI/dV| over a supply sweep."""
+    return max(sensitivity_curve(supply, current)[1])
 
 
 # ------------------------------------------------------------------------------

@@ -268,32 +268,14 @@ def offset_data(roots, corner="tt"):
 # Supply sensitivity
 # ------------------------------------------------------------------------------
 
-def sensitivity_curve(supply, current):
-    """(supply, |S|) at each inner point of a sweep, by central differences."""
-    if len(supply) < 3 or len(supply) != len(current):
-        raise PlotError("a sweep needs three or more points of supply and current")
-    if any(b <= a for a, b in zip(supply, supply[1:])):
-        raise PlotError("the supply does not rise at every point of the sweep")
-    points, values = [], []
-    for index in range(1, len(supply) - 1):
-        span = supply[index + 1] - supply[index - 1]
-        if current[index] <= 0:
-            raise PlotError(f"sweep point {index}: current is not positive")
-        slope = (current[index + 1] - current[index - 1]) / span
-        points.append(supply[index])
-        values.append(abs(supply[index] / current[index] * slope))
-    return points, values
-
-
 def largest_sensitivity(folder):
     """(supply, largest |S| of the bias outputs) of one sens run."""
     try:
         columns = measure.read_wrdata(need_file(os.path.join(folder, "sens.txt")))
         supply = measure.column(columns, "vdd")
-        curves = [sensitivity_curve(supply, measure.column(columns, "v" + name)) for name in OUTPUTS]
+        curves = [measure.sensitivity_curve(supply, measure.column(columns, "v" + name))
+                  for name in OUTPUTS]
     except measure.MeasureError as error:
-        raise PlotError(f"{folder}: {error}") from None
-    except PlotError as error:
         raise PlotError(f"{folder}: {error}") from None
     points = curves[0][0]
     return points, [max(values) for values in zip(*(values for _, values in curves))]

@@ -335,6 +335,26 @@ def test_sensitivity_takes_the_worst_point():
     assert measure.sensitivity(supply, current) == pytest.approx(1.2 / 1.0 * 2.5)
 
 
+def test_sensitivity_of_a_straight_line():
+    supply = [1.0, 1.1, 1.2, 1.3]
+    points, values = measure.sensitivity_curve(supply, [1.0 + 0.1 * v for v in supply])
+    assert points == [1.1, 1.2]
+    assert values == pytest.approx([1.1 * 0.1 / 1.11, 1.2 * 0.1 / 1.12])
+
+
+def test_falling_current_gives_a_positive_sensitivity():
+    supply = [1.0, 1.1, 1.2]
+    _, values = measure.sensitivity_curve(supply, [2.0 - 0.5 * v for v in supply])
+    assert values == pytest.approx([1.1 * 0.5 / 1.45])
+
+
+def test_bad_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sensitivity_curve([1.0, 1.2, 1.1], [1.0, 1.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.sensitivity_curve([1.0, 1.1, 1.2], [1.0, -1.0, 1.0])
+
+
 def test_sensitivity_of_dead_output_fails():
     with pytest.raises(measure.MeasureError):
         measure.sensitivity([1.1, 1.2, 1.3], [0.0, 0.0, 0.0])

@@ -35,32 +35,11 @@ def png_size(path):
 # Supply sensitivity
 # ------------------------------------------------------------------------------
 
-def test_sensitivity_of_a_straight_line():
-    supply = [1.0, 1.1, 1.2, 1.3]
-    points, values = plots.sensitivity_curve(supply, [1.0 + 0.1 * v for v in supply])
-    assert points == [1.1, 1.2]
-    assert values == pytest.approx([1.1 * 0.1 / 1.11, 1.2 * 0.1 / 1.12])
-
-
-def test_falling_current_gives_a_positive_sensitivity():
-    supply = [1.0, 1.1, 1.2]
-    _, values = plots.sensitivity_curve(supply, [2.0 - 0.5 * v for v in supply])
-    assert values == pytest.approx([1.1 * 0.5 / 1.45])
-
-
-def test_largest_of_the_curve_is_the_sign_off_figure():
-    supply = [1.08 + 0.01 * index for index in range(25)]
-    current = [1e-6 * v ** 0.2 for v in supply]
-    _, values = plots.sensitivity_curve(supply, current)
-    assert max(values) == pytest.approx(measure.sensitivity(supply, current))
-    assert max(values) == pytest.approx(0.2, rel=1e-3)
-
-
-def test_bad_sweep_fails():
+def test_sweep_that_falls_back_fails(tmp_path):
+    table(tmp_path / "sens.txt", ["v(vdd)"] + [f"i(v{name})" for name in plots.OUTPUTS],
+          [[v] + [1e-6] * len(plots.OUTPUTS) for v in (1.08, 1.32, 1.20)])
     with pytest.raises(plots.PlotError):
-        plots.sensitivity_curve([1.0, 1.2, 1.1], [1.0, 1.0, 1.0])
-    with pytest.raises(plots.PlotError):
-        plots.sensitivity_curve([1.0, 1.1, 1.2], [1.0, -1.0, 1.0])
+        plots.largest_sensitivity(str(tmp_path))
 
 
 @pytest.mark.parametrize("steep", ["ib_det", "ib_bb"])
