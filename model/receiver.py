@@ -238,16 +238,16 @@ def match_time_constant():
     return 2 * loaded_q / omega
 
 
-def envelope(time, starts, stops, vpeak):
-    """Carrier amplitude at the base for bursts from starts to stops (per row)."""
-    tau = match_time_constant()
-    time = np.asarray(time, dtype=float)
-    level = np.zeros(np.broadcast(time, starts[..., 0]).shape)
-    for start, stop in zip(np.moveaxis(starts, -1, 0), np.moveaxis(stops, -1, 0)):
-        on = np.clip(time - start, 0, None)
-        off = np.clip(time - stop, 0, None)
-        level = level + (1 - np.exp(-on / tau)) - (1 - np.exp(-off / tau))
-    return vpeak * level
+def ring(before, now, since):
+    """Carrier level a time since a change from before to now (levels 0 to 1)."""
+    return before + (now - before) * (1 - np.exp(-np.maximum(since, 0) / match_time_constant()))
+
+
+def burst_level(time, start, stop):
+    """Carrier level of one burst from start to stop."""
+    if time < stop:
+        return ring(0.0, 1.0, time - start)
+    return ring(ring(0.0, 1.0, stop - start), 0.0, time - stop)
 
 
 # ------------------------------------------------------------------------------
@@ -273,7 +273,7 @@ class Receiver:
         for index in range(1, len(time)):
             dt = time[index] - time[index - 1]
             middle = 0.5 * (time[index] + time[index - 1])
-            amplitude = envelope(middle, np.array([start]), np.array([stop]), vpeak)
+            amplitude = vpeak * burst_level(middle, start, stop)
             drive = self.detector.drive(amplitude)
             gate = self.baseband.gate(rest + output)
             emitter, output = self.detector.step(emitter, output, drive, dt, gate)
@@ -296,7 +296,6 @@ class Receiver:
         if np.ptp(first) >= BIT_S:
             raise ValueError("onsets must lie within one bit")
         earliest = first.min()
-        tau = match_time_constant()
         levels = np.linspace(0, 1, 257)
         log_drives = np.log(self.detector.drive(vpeak * levels))
 
@@ -314,11 +313,11 @@ class Receiver:
                 middle = time + 0.5 * STEP_S
                 k = min(int(np.floor((middle - earliest) / BIT_S)), bits + 1)
                 late = middle < first + k * BIT_S
-                since = np.maximum(middle - first - np.where(late, k - 1, k) * BIT_S, 0)
+                since = middle - first - np.where(late, k - 1, k) * BIT_S
                 if k >= 0:
                     now = np.where(late, columns[k], columns[k + 1])
                     before = np.where(late, columns[k - 1], columns[k])
-                    level = before + (now - before) * (1 - np.exp(-since / tau))
+                    level = ring(before, now, since)
                 else:
                     level = columns[0]
                 drive = np.exp(np.interp(level, levels, log_drives))
