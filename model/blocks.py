@@ -18,7 +18,7 @@ LEAF_CELLS = ("fw_bias", "fw_det", "fw_bb", "fw_cmp")
 RUN_TIMEOUT = 3600
 
 # ngspice goes on after some of these, so its exit status alone is not enough
-FAILURES = ("timestep too small", "error:", "fatal", "aborted", "doanalyses",
+FAILURES = ("timestep too small", "error", "fatal", "aborted", "doanalyses",
             "singular matrix", "no such vector", "not found")
 
 
@@ -54,11 +54,11 @@ def deck_text(bench, header, netlist, params=None):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(folder, bench, header, netlist, params=None, outputs=()):
-    """Run one deck in its own folder and return the folder and ngspice's log."""
+def run_text(folder, name, text, outputs=()):
+    """Run one deck's text in its own folder and return the folder and ngspice's log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(bench, header, netlist, params))
+    (folder / "run.sp").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=RUN_TIMEOUT)
@@ -69,13 +69,18 @@ def run_deck(folder, bench, header, netlist, params=None, outputs=()):
     lowered = log.lower()
     for failure in FAILURES:
         if failure in lowered:
-            raise BlockError(f"{bench} in {folder}: ngspice reported '{failure}'")
+            raise BlockError(f"{name} in {folder}: ngspice reported '{failure}'")
     if result.returncode != 0:
-        raise BlockError(f"{bench} in {folder}: ngspice exited {result.returncode}")
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise BlockError(f"{bench} in {folder}: no {name}")
+        raise BlockError(f"{name} in {folder}: ngspice exited {result.returncode}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise BlockError(f"{name} in {folder}: no {output}")
     return folder, log
+
+
+def run_deck(folder, bench, header, netlist, params=None, outputs=()):
+    """Run a bench deck with the corner's header and netlist."""
+    return run_text(folder, bench, deck_text(bench, header, netlist, params), outputs)
 
 
 def printed(log, name):
@@ -226,7 +231,7 @@ def noise(log):
 # corner's netlist gives them, and the wire loads are added to their nodes.
 
 PASSIVES = {"ce": "xce_d", "cf": "xcf_d", "rf": "xrf_d"}
-WIRES = {"ce": "cwemit_d", "cf": "cwdet"}
+WIRES = {"ce_f": "cwemit_d", "cf_f": "cwdet"}
 
 
 def detector_lines(netlist):
@@ -264,36 +269,21 @@ def passives_deck(header, netlist):
             lines += [f"v{name} {name} 0 dc 1", f"x{name} {name} 0 0 {model} {sizes}"]
         else:
             lines += [f"v{name} {name} 0 dc 0 ac 1", f"x{name} {name} 0 {model} {sizes}"]
-    lines += [".control", "op", "print 1/abs(i(vrf))", "ac lin 1 1meg 1meg",
-              "print abs(imag(i(vce)))/(2*pi*1e6) abs(imag(i(vcf)))/(2*pi*1e6)",
+    lines += [".control", "op", "let rf_ohm = 1/abs(i(vrf))", "print rf_ohm",
+              "ac lin 1 1meg 1meg", "let ce_f = abs(imag(i(vce)))/(2*pi*1e6)",
+              "let cf_f = abs(imag(i(vcf)))/(2*pi*1e6)", "print ce_f cf_f",
               "rusage time totiter", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def passives(folder, header, netlist):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(passives_deck(header, netlist))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=RUN_TIMEOUT)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower():
-        raise BlockError(f"the passives run in {folder} failed")
-    values = {}
-    for key, pattern in (("rf", r"1/abs\(i\(vrf\)\)\s*=\s*(\S+)"),
-                         ("ce", r"abs\(imag\(i\(vce\)\)\)/\(2\*pi\*1e6\)\s*=\s*(\S+)"),
-                         ("cf", r"abs\(imag\(i\(vcf\)\)\)/\(2\*pi\*1e6\)\s*=\s*(\S+)")):
-        found = re.findall(pattern, log, re.IGNORECASE)
-        if len(found) != 1:
-            raise BlockError(f"the passives run printed no single value of {key}")
-        values[key] = spice_number(found[0])
-
+    _, log = run_text(folder, "passives", passives_deck(header, netlist))
+    values = {name: printed(log, name) for name in ("rf_ohm", "ce_f", "cf_f")}
     devices = detector_lines(netlist)
-    for key, wire in WIRES.items():
+    for name, wire in WIRES.items():
         if wire in devices:
-            values[key] += spice_number(devices[wire].split()[3])
-    return {"ce_f": values["ce"], "cf_f": values["cf"], "rf_ohm": values["rf"]}
+            values[name] += spice_number(devices[wire].split()[3])
+    return values
 
 
 # ------------------------------------------------------------------------------
