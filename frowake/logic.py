@@ -73,28 +73,34 @@ def labels(paths):
 # Bench
 # ------------------------------------------------------------------------------
 
+def compile_bench(out):
+    """The testbench's image, compiled into out."""
+    out.mkdir(parents=True, exist_ok=True)
+    image = out / "tb_frowake.vvp"
+    run([tool("iverilog"), "-g2012", "-Wall", "-s", "tb_frowake", "-o", str(image), str(BENCH)]
+        + [str(path) for path in RTL], out / "compile.log", ROOT)
+    if not image.is_file():
+        raise BenchError(f"iverilog wrote no {image}")
+    return image
+
+
+def simulate(image, name, *plusargs):
+    """Text that the testbench printed, and the name of its log beside the image."""
+    log = image.parent / f"{name}.log"
+    return run([tool("vvp"), "-N", str(image)] + list(plusargs), log, image.parent), log.name
+
+
 def bench(streams, out):
     """Figure lines of every group, stream file and the heavy-MSB search."""
     for path in streams:
         if not path.is_file():
             raise BenchError(f"no stream file {path}")
-    iverilog, vvp = tool("iverilog"), tool("vvp")
-
-    out.mkdir(parents=True, exist_ok=True)
-    image = out / "tb_frowake.vvp"
-    run([iverilog, "-g2012", "-Wall", "-s", "tb_frowake", "-o", str(image), str(BENCH)]
-        + [str(path) for path in RTL], out / "compile.log", ROOT)
-    if not image.is_file():
-        raise BenchError(f"iverilog wrote no {image}")
-
-    def simulate(name, *plusargs):
-        log = out / f"{name}.log"
-        return run([vvp, "-N", str(image)] + list(plusargs), log, out), log.name
+    image = compile_bench(out)
 
     # Directed groups
     groups = {}
     for group in GROUPS:
-        text, source = simulate(group, f"+test={group}")
+        text, source = simulate(image, group, f"+test={group}")
         groups[f"failures_{group}"] = figure(text, "failures", source)
         if group == "reset":
             unknown = figure(text, "reset_unknown_outputs", source)
@@ -103,7 +109,7 @@ def bench(streams, out):
     totals = dict.fromkeys(STREAM_FIGURES, 0)
     files = {}
     for path, label in zip(streams, labels(streams)):
-        text, source = simulate(f"streams_{label}", "+test=streams",
+        text, source = simulate(image, f"streams_{label}", "+test=streams",
                                 f"+streams={path.resolve()}")
         groups[f"failures_{label}"] = figure(text, "failures", source)
         for name in STREAM_FIGURES:
@@ -111,7 +117,7 @@ def bench(streams, out):
             totals[name] += files[f"{name}_{label}"]
 
     # Heavy MSB, a listed miss
-    text, source = simulate("heavy_msb", "+test=search", f"+msb_percent={HEAVY_MSB}")
+    text, source = simulate(image, "heavy_msb", "+test=search", f"+msb_percent={HEAVY_MSB}")
     heavy = figure(text, "failures", source)
 
     lines = [f"failures = {sum(groups.values())}", f"reset_unknown_outputs = {unknown}"]

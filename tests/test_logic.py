@@ -2,82 +2,46 @@
 # test_logic.py  Icarus testbench runs of frowake_ctrl
 # ==============================================================================
 
-import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / "frowake_cosim.sv", ROOT / "rtl" / "frowake_ctrl.sv"]
-BENCH = ROOT / "tests" / "logic" / "tb_frowake.sv"
+from frowake import logic
+
 RUN_TIMEOUT = 600
+
+# The directed groups and the reset test run in the logic command bench,
+# whose figures the sign-off rows judge. This file holds the heavy MSB as an
+# expected failure, and the stream reader's counts and refusals.
 
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    image = tmp_path_factory.mktemp("logic") / "tb_frowake.vvp"
-    command = [tool("iverilog"), "-g2012", "-Wall", "-s", "tb_frowake", "-o", str(image),
-               str(BENCH)] + [str(path) for path in RTL]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return image
+    return logic.compile_bench(tmp_path_factory.mktemp("logic"))
 
 
 def run_bench(image, *plusargs):
-    command = [tool("vvp"), "-N", str(image)] + list(plusargs)
-    result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT,
-                            cwd=image.parent)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    return logic.simulate(image, "run", *plusargs)[0]
 
 
 def reported(text, name):
-    found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
-    assert len(found) == 1, f"no single '{name} =' line in:\n{text}"
-    return int(found[0])
+    return logic.figure(text, name, "testbench output")
 
 
 # ------------------------------------------------------------------------------
-# Reset
+# Offset search
 # ------------------------------------------------------------------------------
-
-def test_outputs_known_in_reset(bench):
-    text = run_bench(bench, "+test=reset")
-    assert reported(text, "reset_unknown_outputs") == 0, text
-    assert reported(text, "failures") == 0, text
-
-
-# ------------------------------------------------------------------------------
-# Offset search and bit recovery
-# ------------------------------------------------------------------------------
-
-GROUPS = ["search", "vote", "strong", "weak", "phase", "silent", "midreset"]
-
-
-@pytest.mark.parametrize("group", GROUPS)
-def test_group(bench, group):
-    text = run_bench(bench, f"+test={group}")
-    assert reported(text, "failures") == 0, text
-
 
 @pytest.mark.xfail(strict=True, reason="a 30 % heavy MSB (41.6 codes) leaves a gap the "
                    "binary search cannot reach, so offsets from 32.1 to 41.6 codes keep "
                    "a residual above 0.5 code")
 def test_search_heavy_msb(bench):
-    text = run_bench(bench, "+test=search", "+msb_percent=130")
+    text = run_bench(bench, "+test=search", f"+msb_percent={logic.HEAVY_MSB}")
     assert reported(text, "failures") == 0, text
 
 
@@ -85,7 +49,7 @@ def test_search_heavy_msb(bench):
 # Decision streams
 # ------------------------------------------------------------------------------
 
-DIRECTED = ROOT / "tests" / "cases" / "logic" / "frames_directed.txt"
+DIRECTED = logic.ROOT / "tests" / "cases" / "logic" / "frames_directed.txt"
 
 
 def frame_lines():
@@ -95,14 +59,6 @@ def frame_lines():
 
 def run_streams(image, path):
     return run_bench(image, "+test=streams", f"+streams={path}")
-
-
-def test_streams_directed(bench):
-    text = run_streams(bench, DIRECTED)
-    assert reported(text, "frames") == 6, text
-    assert reported(text, "word_misses") == 0, text
-    assert reported(text, "model_mismatches") == 0, text
-    assert reported(text, "failures") == 0, text
 
 
 # One frame with a wrong MODEL, one whose SENT the logic cannot match and a
@@ -162,6 +118,8 @@ def test_streams_without_frames_fails(bench, tmp_path):
 def test_ctrl_synthesises_without_latches():
     script = ("read_slang rtl/frowake_ctrl.sv; synth -top frowake_ctrl; "
               "select -assert-none t:$_DLATCH*; select -assert-min 1 t:$_DFF*")
-    result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True,
-                            text=True, timeout=RUN_TIMEOUT, cwd=ROOT)
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is not on PATH"
+    result = subprocess.run([yosys, "-q", "-p", script], capture_output=True,
+                            text=True, timeout=RUN_TIMEOUT, cwd=logic.ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
