@@ -34,12 +34,8 @@ xdet  vdd 0 rf_in vdd 0 ib_det ib_vb det ref fw_det
 * ------------------------------------------------------------------------------
 * Baseband as the detector's load
 * ------------------------------------------------------------------------------
-* Trim at mid code, centring and threshold cells as after calibration
 
-xbb vdd 0 det ref ib_bb ib_dac
-+   vdd 0 0 0 0 0
-+   0 vdd vdd vdd vdd vdd
-+   vdd 0 vdd 0 out_p out_n fw_bb
+xbb vdd 0 det ref ib_bb ib_dac out_p out_n fw_baseband_listening
 
 * ------------------------------------------------------------------------------
 * Run

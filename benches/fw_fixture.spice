@@ -100,11 +100,20 @@ adac  [trim5 trim4 trim3 trim2 trim1 trim0 ctr_en thr_en rf_en
 .subckt fw_bias_loads vdd vss ib_det ib_vb ib_bb ib_dac
 xsource rf_in vss vss fw_rf_source
 xdet    vdd vss rf_in vdd vss ib_det ib_vb det ref fw_det
+xbb     vdd vss det ref ib_bb ib_dac out_p out_n fw_baseband_listening
+.ends fw_bias_loads
+
+* ------------------------------------------------------------------------------
+* Baseband as after calibration
+* ------------------------------------------------------------------------------
+* Trim at mid code, and the centring and threshold cells on the n side
+
+.subckt fw_baseband_listening vdd vss det ref ib_bb ib_dac out_p out_n
 xbb     vdd vss det ref ib_bb ib_dac
 +       vdd vss vss vss vss vss
 +       vss vdd vdd vdd vdd vdd
 +       vdd vss vdd vss out_p out_n fw_bb
-.ends fw_bias_loads
+.ends fw_baseband_listening
 
 * ------------------------------------------------------------------------------
 * Whole receiver with its host

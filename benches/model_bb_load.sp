@@ -23,7 +23,6 @@ bout_n out_n 0 V = {cm} - v(vout)/2
 * ------------------------------------------------------------------------------
 * Host, bias and baseband
 * ------------------------------------------------------------------------------
-* Trim at mid code, centring and threshold cells as after calibration
 
 vsupply src 0 {vdd}
 rsupply src vdd 0.5
@@ -32,10 +31,7 @@ xref    iref 0 fw_host_reference
 xbias vdd 0 iref ib_det ib_vb ib_bb ib_dac fw_bias
 vdet_load ib_det 0 0
 vvb_load  ib_vb  0 0
-xbb   vdd 0 det ref ib_bb ib_dac
-+     vdd 0 0 0 0 0
-+     0 vdd vdd vdd vdd vdd
-+     vdd 0 vdd 0 out_p out_n fw_bb
+xbb   vdd 0 det ref ib_bb ib_dac out_p out_n fw_baseband_listening
 
 * ------------------------------------------------------------------------------
 * Run

@@ -20,7 +20,6 @@ benvelope env 0 V = win(t_on, t_off)
 * ------------------------------------------------------------------------------
 * Host, bias, detector and baseband
 * ------------------------------------------------------------------------------
-* Trim at mid code, centring and threshold cells as after calibration
 
 vsupply src 0 {vdd}
 rsupply src vdd 0.5
@@ -29,10 +28,7 @@ xcarrier rf_in env 0 fw_rf_source vpeak={vpeak}
 
 xbias vdd 0 iref ib_det ib_vb ib_bb ib_dac fw_bias
 xdet  vdd 0 rf_in vdd 0 ib_det ib_vb det ref fw_det
-xbb   vdd 0 det ref ib_bb ib_dac
-+     vdd 0 0 0 0 0
-+     0 vdd vdd vdd vdd vdd
-+     vdd 0 vdd 0 out_p out_n fw_bb
+xbb   vdd 0 det ref ib_bb ib_dac out_p out_n fw_baseband_listening
 
 * ------------------------------------------------------------------------------
 * Run
