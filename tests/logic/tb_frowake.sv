@@ -155,6 +155,13 @@ module tb_frowake;
     weight[5] = 32 * msb_percent;
   endtask
 
+  // Nominal DAC weights, clock stopped low and then enabled
+  task automatic start_nominal;
+    set_weights(100);
+    clk        = 1'b0;
+    clk_enable = 1'b1;
+  endtask
+
   // Releases reset and returns the edge count at which cal_done rose
   task automatic release_and_search(output integer rise_edge);
     rise_edge = 0;
@@ -367,9 +374,7 @@ module tb_frowake;
     integer slot;
     integer step;
 
-    set_weights(100);
-    clk        = 1'b0;
-    clk_enable = 1'b1;
+    start_nominal;
     codes[0]   = 6'b101101;
     codes[1]   = 6'b010010;
     codes[2]   = 6'b000000;
@@ -414,9 +419,7 @@ module tb_frowake;
     logic   want;
     real    want_time;
 
-    set_weights(100);
-    clk        = 1'b0;
-    clk_enable = 1'b1;
+    start_nominal;
     calibrate;
 
     // Samples -5 to 15 around phase 0 at index 5
@@ -463,9 +466,7 @@ module tb_frowake;
 
   task automatic test_strong;
     string label;
-    set_weights(100);
-    clk        = 1'b0;
-    clk_enable = 1'b1;
+    start_nominal;
     for (int k = 0; k < 8; k++) begin
       label = $sformatf("strong, start +%0.2f ns", k * 62.5);
       calibrate;
@@ -480,9 +481,7 @@ module tb_frowake;
 
   task automatic test_weak;
     string label;
-    set_weights(100);
-    clk        = 1'b0;
-    clk_enable = 1'b1;
+    start_nominal;
     for (int k = 0; k < 16; k++) begin
       label = $sformatf("weak, onset +%0.2f ns", k * 31.25);
       calibrate;
@@ -491,9 +490,7 @@ module tb_frowake;
   endtask
 
   task automatic test_silent;
-    set_weights(100);
-    clk        = 1'b0;
-    clk_enable = 1'b1;
+    start_nominal;
 
     calibrate;
     strobes = 0;
@@ -517,9 +514,7 @@ module tb_frowake;
   task automatic test_reset_during_reception;
     real    start;
     integer rise_edge;
-    set_weights(100);
-    clk        = 1'b0;
-    clk_enable = 1'b1;
+    start_nominal;
 
     // Reset lands inside the 11 run, after six strobes
     calibrate;
@@ -650,9 +645,7 @@ module tb_frowake;
     string  frame_sent;
     string  frame_model;
 
-    set_weights(100);
-    clk        = 1'b0;
-    clk_enable = 1'b1;
+    start_nominal;
 
     if (!$value$plusargs("streams=%s", path)) begin
       $display("FAIL streams: no +streams=FILE given");
