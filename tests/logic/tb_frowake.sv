@@ -155,7 +155,7 @@ module tb_frowake;
     weight[5] = 32 * msb_percent;
   endtask
 
-  // Nominal DAC weights, clock stopped low and then enabled
+  // Nominal DAC weights, and the clock started from low
   task automatic start_nominal;
     set_weights(100);
     clk        = 1'b0;
