@@ -26,9 +26,14 @@ csink    iref vss 0.5p
 * ------------------------------------------------------------------------------
 * Clock and levels, 1 kOhm and 2 ns edges
 * ------------------------------------------------------------------------------
+* The clock is a repeating PWL whose repeat point lies in the middle of the
+* low phase, because every corner of a PWL is a breakpoint. ngspice-45's PULSE
+* can place (t - TD)/PER one period early and then drops the breakpoint at
+* the end of the edge, so that one long step spans it.
 
 .subckt fw_host_clock clk vss t_start=10u
-vclock   src vss PULSE(0 {vdd} {t_start} 2n 2n 248n 500n)
+vclock   src vss PWL({t_start-125n} 0 {t_start} 0 {t_start+2n} {vdd} {t_start+250n} {vdd}
++                    {t_start+252n} 0 {t_start+375n} 0) r={t_start-125n}
 rclock   src clk 1k
 .ends fw_host_clock
 
