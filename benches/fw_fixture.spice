@@ -29,11 +29,14 @@ csink    iref vss 0.5p
 * The clock is a repeating PWL whose repeat point lies in the middle of the
 * low phase, because every corner of a PWL is a breakpoint. ngspice-45's PULSE
 * can place (t - TD)/PER one period early and then drops the breakpoint at
-* the end of the edge, so that one long step spans it.
+* the end of the edge, so that one long step spans it. Each edge also has a
+* corner at half the supply, where the buffers and the comparator switch, so
+* that the solver restarts there with a short step.
 
 .subckt fw_host_clock clk vss t_start=10u
-vclock   src vss PWL({t_start-125n} 0 {t_start} 0 {t_start+2n} {vdd} {t_start+250n} {vdd}
-+                    {t_start+252n} 0 {t_start+375n} 0) r={t_start-125n}
+vclock   src vss PWL({t_start-125n} 0 {t_start} 0 {t_start+1n} {vdd/2} {t_start+2n} {vdd}
++                    {t_start+250n} {vdd} {t_start+251n} {vdd/2} {t_start+252n} 0
++                    {t_start+375n} 0) r={t_start-125n}
 rclock   src clk 1k
 .ends fw_host_clock
 

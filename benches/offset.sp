@@ -6,15 +6,16 @@
 * ------------------------------------------------------------------------------
 * Timing and input ramps
 * ------------------------------------------------------------------------------
-* det - ref is ramped coarsely during the logic's bias wait, held at zero for
-* the search, ramped finely up and then down after cal_done, and ramped again
-* with thr high for the slicing threshold. The offset is the mean of the up
+* det - ref is ramped coarsely over most of the logic's 32 us bias wait, in
+* steps of 0.21 mV a decision, and held at zero for the search. It is ramped
+* finely up and then down after cal_done, and again with thr high for the
+* slicing threshold. The offset is the mean of the up
 * and down flips, which cancels the lag of the filters and any memory of the
 * comparator. frowake.post reads the window lines below.
 
 .param t_release    = 12.25u
 .param t_coarse     = 14u
-.param t_coarse_end = 30u
+.param t_coarse_end = 42u
 .param t_fine       = 81u
 .param t_fine_top   = 91u
 .param t_fine_end   = 101u
@@ -84,8 +85,9 @@ xlogic core_clk core_rst_n core_thr core_cmp
 * Run
 * ------------------------------------------------------------------------------
 
-* Trapezoidal integration, which takes about a quarter fewer points than gear
-.options reltol=1e-4
+* Gear, because a trapezoidal step that lands in the latch's decision rings
+* until Newton diverges, and ngspice-45 cannot recover from the NaN it leaves
+.options method=gear reltol=1e-4
 .tran 10n {t_stop} 0 50n
 
 .control

@@ -29,8 +29,9 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 * pattern's last 1. decode.txt holds the waveforms of the decode plot, put on
 * the 10 ns grid of .tran so that the file stays small.
 
-* Trapezoidal integration, which takes about a quarter fewer points than gear
-.options reltol=1e-4
+* Gear, because a trapezoidal step that lands in the latch's decision rings
+* until Newton diverges, and ngspice-45 cannot recover from the NaN it leaves
+.options method=gear reltol=1e-4
 .tran 10n {t_stop} 0 50n
 
 .control

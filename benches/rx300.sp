@@ -28,8 +28,9 @@ xbench rx_data rx_bit rx_strobe cal_done fw_receiver_bench
 * The carrier amplitude is read at Qd's base over the last microsecond of the
 * pattern's last 1.
 
-* Trapezoidal integration, which takes about a quarter fewer points than gear
-.options reltol=1e-4
+* Gear, because a trapezoidal step that lands in the latch's decision rings
+* until Newton diverges, and ngspice-45 cannot recover from the NaN it leaves
+.options method=gear reltol=1e-4
 .tran 10n {t_stop} 0 50n
 
 .control

@@ -56,8 +56,9 @@ xlogic core_clk core_rst_n core_thr core_cmp
 * The logic runs as events and draws nothing from vdd, so idd_listen_ua is
 * the current of the transistors alone.
 
-* Trapezoidal integration, which takes about a quarter fewer points than gear
-.options reltol=1e-4
+* Gear, because a trapezoidal step that lands in the latch's decision rings
+* until Newton diverges, and ngspice-45 cannot recover from the NaN it leaves
+.options method=gear reltol=1e-4
 .tran 10n 100u 0 50n
 
 .control

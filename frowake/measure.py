@@ -243,6 +243,16 @@ def flip_point(choices, time, ramp, start, stop, rising=True):
     raise MeasureError(f"comparator never turns to {after} from {start:g} to {stop:g} s")
 
 
+def ramp_step(choices, time, ramp, start, stop):
+    """Mean change of the ramp between successive decisions in a window,
+    which is the resolution of a flip point found there."""
+    edges = [edge for edge, _ in choices if start <= edge <= stop]
+    if len(edges) < 2:
+        raise MeasureError(f"fewer than two decisions from {start:g} to {stop:g} s")
+    values = [value_at(time, ramp, edge) for edge in edges]
+    return abs(values[-1] - values[0]) / (len(values) - 1)
+
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------

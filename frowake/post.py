@@ -194,6 +194,14 @@ def offset(args):
     print(f"trim_code = {measure.trim_code(levels, vdd)}")
     print(f"offset_pre_mv = {flips.get('offset_pre_mv', FAILED_MV):.4f}")
 
+    # The coarse ramp moves by one step between decisions, which quantises
+    # offset_pre_mv to that step.
+    try:
+        step = measure.ramp_step(choices, time, ramp, need(params, "t_coarse"), need(params, "t_coarse_end"))
+        print(f"offset_pre_step_mv = {1e3 * step:.4f}")
+    except measure.MeasureError as error:
+        print(f"offset_pre_step_mv fails because {error}")
+
     # The up and down flips straddle the offset by the filters' lag and the
     # comparator's memory, so their mean is the offset.
     up, down = flips.get("offset_up_mv"), flips.get("offset_down_mv")

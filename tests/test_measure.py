@@ -394,6 +394,26 @@ def test_flip_point_of_negative_offset_keeps_its_sign():
     assert measure.flip_point(choices, time, ramp, 0.0, 19e-6) == pytest.approx(-2.1e-3, abs=0.3e-3)
 
 
+def test_ramp_step_is_the_ramp_change_per_decision():
+    time, clock, output, ramp = decision_record(1.3e-3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    slope = (ramp[-1] - ramp[0]) / (time[-1] - time[0])
+    assert measure.ramp_step(choices, time, ramp, 0.0, 19e-6) == pytest.approx(abs(slope) * 500e-9, rel=1e-6)
+
+
+def test_ramp_step_of_falling_ramp_is_positive():
+    time, clock, output, ramp = decision_record(1.3e-3, slope=-1e3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    assert measure.ramp_step(choices, time, ramp, 0.0, 19e-6) == pytest.approx(0.5e-3, rel=1e-6)
+
+
+def test_ramp_step_needs_two_decisions():
+    time, clock, output, ramp = decision_record(1.3e-3)
+    choices = measure.decisions(time, clock, output, 1.2, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_step(choices, time, ramp, 0.0, 0.6e-6)
+
+
 def test_flip_outside_window_fails():
     time, clock, output, ramp = decision_record(20e-3)
     choices = measure.decisions(time, clock, output, 1.2, 100e-9)

@@ -5,3 +5,5 @@ The first circuit fault left the reference mirror's gates open, on a net of thei
 The second try took the reference mirror's gate strap to the vdd bus instead of the iref bus, which switches the reference off without a floating net. Its run at tt stopped as well, at 99.5 us, again naming a Q2 unit. With the reference off, the npn13G2 of the peaking source sit at almost no current, where the kit's model is known to stall the solver.
 
 The planted fault now starves one output instead of the whole cell: the output fingers of the dac sink mirror are strapped to the diode's drain bus instead of the ib_dac bus, in the schematic and in the layout alike, so ib_dac carries no current while the peaking source runs at its normal current. An open reference gate, finding R4's own case, therefore stays unplanted.
+
+A later trace of the other clocked stops found that the npn13G2 named in such messages is a stale pointer, and that those stops came from clock edges without a breakpoint at their end (the note "Benches: the host clock's PULSE source losing the breakpoint at the end of an edge"). Whether the open gate's stop has that cause too is settled by running it again with the PWL clock and gear integration.

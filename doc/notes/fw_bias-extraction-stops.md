@@ -16,3 +16,5 @@ Magic's netlist names each npn13G2 with its size only, so the schematic's selft=
 Magic also gives the body of each rppd segment a net of its own, which only capacitors reach (about 1.1 fF to the substrate and 0.1 fF to its neighbours), and the extraction holds each of these 27 nets with 1e15 Ohm to ground. Removing them alone let the first extracted run pass 69.5 us, but the run stopped again at 76.5 us.
 
 The layout build now writes the netlist that both sign-off configurations simulate (the cell's extracted key) with frowake.pex from Magic's. It puts the schematic's selft=0 back on every npn13G2, and it folds each body net onto the two ends of its own segment, half of every capacitor to each end, as in a pi model of the segment. The netlist holds 595.7 fF of the 600.1 fF that Magic extracts, and only the capacitance of the two shorted dummy segments to their own net is lost.
+
+A later trace in a debug build of ngspice-45 showed that fw_bias is a bystander in these stops. The npn13G2 named in the message is a stale pointer, and the trigger is a host clock edge whose end the PULSE source failed to register as a breakpoint (the note "Benches: the host clock's PULSE source losing the breakpoint at the end of an edge"). selft=0 and the folded bodies are kept, because they match the schematic, but neither removes that cause.
