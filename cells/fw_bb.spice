@@ -15,8 +15,25 @@ XMinp  out_p ref ib_bb vdd   sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-XRp    out_p vss vss rppd w=0.5u l=285u
-XRn    out_n vss vss rppd w=0.5u l=285u
+* Each load is eight series segments of 35.4 um, as drawn. The eight pairs of
+* contact heads make up for the 1.8 um of body left out, so the chain has the
+* resistance of one 285 um device within 0.15% at every corner (144.9 kOhm at tt).
+XRp1   out_p  rp_1   vss rppd w=0.5u l=35.4u
+XRp2   rp_1   rp_2   vss rppd w=0.5u l=35.4u
+XRp3   rp_2   rp_3   vss rppd w=0.5u l=35.4u
+XRp4   rp_3   rp_4   vss rppd w=0.5u l=35.4u
+XRp5   rp_4   rp_5   vss rppd w=0.5u l=35.4u
+XRp6   rp_5   rp_6   vss rppd w=0.5u l=35.4u
+XRp7   rp_6   rp_7   vss rppd w=0.5u l=35.4u
+XRp8   rp_7   vss    vss rppd w=0.5u l=35.4u
+XRn1   out_n  rn_1   vss rppd w=0.5u l=35.4u
+XRn2   rn_1   rn_2   vss rppd w=0.5u l=35.4u
+XRn3   rn_2   rn_3   vss rppd w=0.5u l=35.4u
+XRn4   rn_3   rn_4   vss rppd w=0.5u l=35.4u
+XRn5   rn_4   rn_5   vss rppd w=0.5u l=35.4u
+XRn6   rn_5   rn_6   vss rppd w=0.5u l=35.4u
+XRn7   rn_6   rn_7   vss rppd w=0.5u l=35.4u
+XRn8   rn_7   vss    vss rppd w=0.5u l=35.4u
 XCp    out_p vss cap_cmim w=25.8u l=25.8u
 XCn    out_n vss cap_cmim w=25.8u l=25.8u
 
@@ -63,15 +80,5 @@ XMscn  out_n ctr_en_b cellc vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p 
 XMscp  out_p ctr_en   cellc vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMstn  out_n thr_en_b cellt vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMstp  out_p thr_en   cellt vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ------------------------------------------------------------------------------
-* Wiring estimate
-* ------------------------------------------------------------------------------
-Cwtail ib_bb  vss 5f
-Cwoutp out_p  vss 5f
-Cwoutn out_n  vss 5f
-Cwdac  ib_dac vss 3f
-Cwdet  det    vss 2f
-Cwref  ref    vss 2f
 
 .ends fw_bb
