@@ -139,9 +139,11 @@ cpu:
 plots:
 	python3 -m frowake.plots --runs $(BUILD)/signoff/frowake --out doc/plots
 
-# Own measure of LU.b and the wide-metal spacing rules on the drawn bias cell
+# Own measure of LU.b and the wide-metal spacing rules on the drawn blocks
 rules: layout
-	$(PYTHON_EXE) -m frowake.layout_rules $(LAYOUT_BUILD)/fw_bias.gds --cell fw_bias
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) -m frowake.layout_rules $(LAYOUT_BUILD)/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 $(BUILD):
 	mkdir -p $@
