@@ -202,8 +202,9 @@ def main(argv=None):
         return 1
     with open(args.target, "w") as handle:
         handle.write(f"* Written by frowake.pex from {args.source} and {args.schematic}\n" + result)
+    carried_text = f"selft={selft} set on {carried} npn13g2" if selft is not None else "no npn13g2 selft to carry"
     print(f"pex: {count} resistor bodies folded, {1e15 * before:.1f} fF before, "
-          f"{1e15 * after:.1f} fF after; selft={selft} set on {carried} npn13g2")
+          f"{1e15 * after:.1f} fF after; {carried_text}")
     return 0
 
 
