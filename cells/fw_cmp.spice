@@ -61,18 +61,4 @@ XMb2p  q_b   q     vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 XMb1n  q_b   rst_b qbm vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMb2n  qbm   q     vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* ------------------------------------------------------------------------------
-* Wiring estimate
-* ------------------------------------------------------------------------------
-Cwclk  clk_b vss 3f
-Cwcom  com   vss 2f
-Cwdp   dp    vss 1f
-Cwdn   dn    vss 1f
-Cwrst  rst   vss 2f
-Cwset  set   vss 2f
-Cwsb   set_b vss 1f
-Cwrb   rst_b vss 1f
-Cwq    q     vss 2f
-Cwqb   q_b   vss 2f
-
 .ends fw_cmp
