@@ -461,7 +461,7 @@ tap_sides ptap [list -$ring_out 0 $ring_out 1  -$ring_out $y_ptap $ring_out $rin
 pin inp metal3 -6.4 $y_inp
 pin inn metal3 6.4 $y_inp
 pin clk metal1 [expr {-$x_clock}] 4.8
-pin q   metal3 $x_latch $y_q_b
+pin q   metal3 [expr {$x_latch - 0.255}] $y_q_b
 pin vdd metal1 1.2 [expr {$y_ntap - 0.2}]
 pin vss metal1 $x_reset 1.5
 
