@@ -1,6 +1,7 @@
 * cmp_decide  Comparator decision time and sign at 1 mV
 
 .include fw_fixture.spice
+.include ../cells/fw_afe.spice
 
 * ------------------------------------------------------------------------------
 * Timing and input
@@ -31,6 +32,11 @@
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
+
+* The receiver's 20 pF of MIM decoupling, as in fw_afe. Without it vdd steps
+* at every clock edge through the host's 0.5 Ohm, and a run of the extracted
+* cell at slow stopped with timestep too small 3.8 ns after a rising edge.
+xdecap  vdd 0 fw_decap
 
 xclock  clk 0 fw_host_clock t_start={t_start}
 
