@@ -5,7 +5,7 @@
 MAGIC        ?= magic
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BUILD := build/layout
-DRAWN        := fw_bias fw_bb
+DRAWN        := fw_bias fw_bb fw_cmp
 
 .PHONY: layout layout-picture
 
