@@ -8,8 +8,8 @@
 * ------------------------------------------------------------------------------
 * det - ref is ramped coarsely over most of the logic's 32 us bias wait, in
 * steps of 0.21 mV a decision, and held at zero for the search. It is ramped
-* finely up and then down after cal_done, and again with thr high for the
-* slicing threshold. The offset is the mean of the up
+* finely up and then down after cal_done in steps of 0.1 mV, and again with
+* thr high for the slicing threshold in steps of 0.2 mV. The offset is the mean of the up
 * and down flips, which cancels the lag of the filters and any memory of the
 * comparator. frowake.post reads the window lines below.
 
@@ -17,12 +17,12 @@
 .param t_coarse     = 14u
 .param t_coarse_end = 42u
 .param t_fine       = 81u
-.param t_fine_top   = 91u
-.param t_fine_end   = 101u
-.param t_thr        = 101.25u
-.param t_step       = 103u
-.param t_step_end   = 113u
-.param t_stop       = 113.5u
+.param t_fine_top   = 87u
+.param t_fine_end   = 93u
+.param t_thr        = 93.25u
+.param t_step       = 95u
+.param t_step_end   = 100u
+.param t_stop       = 100.5u
 .param vcm          = 0.2
 
 vramp ramp 0 PWL(0 0 {t_coarse} -6m {t_coarse_end} 6m {t_coarse_end+1u} 0
