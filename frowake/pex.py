@@ -147,6 +147,94 @@ def fold(text, substrate="vss"):
 
 
 # ------------------------------------------------------------------------------
+# Parallel fingers
+# ------------------------------------------------------------------------------
+
+MOS_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos"}
+SUMMED = ("w", "as", "ad", "ps", "pd")
+
+
+def mos_fields(line):
+    """(name, [d, g, s, b], model, {parameter: text}) of a MOS line, or None."""
+    fields = line.split()
+    if len(fields) < 6 or fields[0][0] not in "Xx" or fields[5].lower() not in MOS_MODELS:
+        return None
+    params = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise PexError(f"MOS parameter not understood: {line}")
+        key, value = field.split("=", 1)
+        params[key.lower()] = value
+    return fields[0], fields[1:5], fields[5].lower(), params
+
+
+def merge_fingers(text):
+    """Netlist text with parallel MOS fingers as one multi-finger device.
+
+    Magic gives every drawn finger an instance of its own, so a DAC of 1 um
+    fingers simulates as a hundred devices where the schematic has a dozen.
+    Fingers with the same model, length, gate, bulk and pair of diffusion nets
+    are one device with their widths, areas and perimeters summed and ng their
+    count. The kit's mismatch scales with the total area, as for the average
+    of the fingers. A device whose four terminals are on one net does nothing
+    and is dropped. Returns the text, the fingers merged and the dummies dropped.
+    """
+    header, subckt, body, tail = parse(text)
+    groups = {}
+    order = []
+    others = []
+    dropped = 0
+    for line in body:
+        device = mos_fields(line) if line.strip() and not line.startswith("*") else None
+        if device is None:
+            others.append(line)
+            continue
+        name, (drain, gate, source, bulk), model, params = device
+        if len({drain, gate, source, bulk}) == 1:
+            dropped += 1
+            continue
+        fixed = tuple(sorted((key, value) for key, value in params.items() if key not in SUMMED + ("ng",)))
+        key = (model, gate, bulk, tuple(sorted((drain, source))), fixed)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(device)
+
+    merged = []
+    for key in order:
+        devices = groups[key]
+        name, (drain, gate, source, bulk), model, params = devices[0]
+        totals = defaultdict(float)
+        fingers = 0
+        for _, (d, _, s, _), _, each in devices:
+            for side, net in (("d", d), ("s", s)):
+                for kind in ("a", "p"):
+                    text_value = each.get(f"{kind}{side}")
+                    if text_value is not None:
+                        totals[(kind, net)] += spice_number(text_value)
+            totals["w"] += spice_number(each["w"])
+            fingers += int(each.get("ng", "1"))
+        fields = [name, drain, gate, source, bulk, model]
+        for parameter, value in params.items():
+            if parameter == "w":
+                value = f"{totals['w']:.6g}"
+            elif parameter in ("ad", "pd"):
+                value = f"{totals[(parameter[0], drain)]:.6g}"
+            elif parameter in ("as", "ps"):
+                value = f"{totals[(parameter[0], source)]:.6g}"
+            elif parameter == "ng":
+                continue
+            fields.append(f"{parameter}={value}")
+        fields.append(f"ng={fingers}")
+        merged.append(" ".join(fields))
+
+    fingers_merged = sum(len(devices) for devices in groups.values()) - len(groups)
+    lines = list(header) + [f"* parallel MOS fingers merged: {fingers_merged}, dummies dropped: {dropped}", subckt]
+    lines += merged + others + list(tail)
+    return "\n".join(lines) + "\n", fingers_merged, dropped
+
+
+# ------------------------------------------------------------------------------
 # Instance parameters that the layout cannot hold
 # ------------------------------------------------------------------------------
 
@@ -196,6 +284,7 @@ def main(argv=None):
         with open(args.schematic) as handle:
             selft = schematic_selft(handle.read())
         result, count, before, after = fold(text)
+        result, merged, dropped = merge_fingers(result)
         result, carried = carry_selft(result, selft)
     except (OSError, PexError) as error:
         print(f"pex: {error}", file=sys.stderr)
@@ -204,7 +293,8 @@ def main(argv=None):
         handle.write(f"* Written by frowake.pex from {args.source} and {args.schematic}\n" + result)
     carried_text = f"selft={selft} set on {carried} npn13g2" if selft is not None else "no npn13g2 selft to carry"
     print(f"pex: {count} resistor bodies folded, {1e15 * before:.1f} fF before, "
-          f"{1e15 * after:.1f} fF after; {carried_text}")
+          f"{1e15 * after:.1f} fF after; {merged} MOS fingers merged, {dropped} dummies dropped; "
+          f"{carried_text}")
     return 0
 
 

@@ -108,6 +108,60 @@ def test_schematic_npn_disagreeing_fails():
         pex.schematic_selft(SCHEMATIC.replace("Nx=1 selft=0\nXQ2", "Nx=1\nXQ2"))
 
 
+FINGERS = """* three fingers of one device, one with drain and source swapped, a
+* finger of another length, and a dummy
+.subckt mirror out bias vdd
+X1 vdd bias out vdd sg13_lv_pmos ad=0.3p pd=2u as=0.4p ps=3u w=1u l=10u pre_layout=0
+X2 out bias vdd vdd sg13_lv_pmos ad=0.5p pd=4u as=0.6p ps=7u w=1u l=10u pre_layout=0
+X3 vdd bias out vdd sg13_lv_pmos ad=0.3p pd=2u as=0.4p ps=3u w=2u l=10u pre_layout=0
+X4 vdd bias out vdd sg13_lv_pmos ad=0.3p pd=2u as=0.4p ps=3u w=1u l=20u pre_layout=0
+X5 vdd vdd vdd vdd sg13_lv_pmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=10u pre_layout=0
+C1 out vdd 1e-15
+.ends mirror
+"""
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            found[fields[0]] = (fields[1:5], dict(field.split("=") for field in fields[6:]))
+    return found
+
+
+def test_parallel_fingers_become_one_device():
+    text, merged, dropped = pex.merge_fingers(FINGERS)
+    found = devices(text)
+    assert (merged, dropped) == (2, 1)
+    assert sorted(found) == ["X1", "X4"]
+    nets, params = found["X1"]
+    assert nets == ["vdd", "bias", "out", "vdd"]
+    assert float(params["w"]) == exactly(4e-6)
+    assert params["ng"] == "3"
+    assert params["l"] == "10u"
+
+
+def test_swapped_finger_adds_to_the_right_terminal():
+    text, _, _ = pex.merge_fingers(FINGERS)
+    params = devices(text)["X1"][1]
+    assert float(params["ad"]) == exactly(1.2e-12)
+    assert float(params["as"]) == exactly(1.3e-12)
+    assert float(params["pd"]) == exactly(11e-6)
+    assert float(params["ps"]) == exactly(10e-6)
+
+
+def test_other_length_and_capacitors_stay():
+    text, _, _ = pex.merge_fingers(FINGERS)
+    assert devices(text)["X4"][1]["ng"] == "1"
+    assert "C1 out vdd 1e-15" in text
+
+
+def test_garbled_mos_parameter_fails():
+    with pytest.raises(pex.PexError):
+        pex.merge_fingers(FINGERS.replace("pre_layout=0\nX2", "pre_layout\nX2"))
+
+
 def test_end_to_end(tmp_path, capsys):
     source = tmp_path / "extracted.spice"
     source.write_text(NETLIST.replace("X3 vss vss vss rppd l=7.5u w=1u",
