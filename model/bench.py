@@ -22,10 +22,11 @@ VPEAK_20MV     = "8.16m"
 VPEAK_300MV    = "122m"
 OFFSET_LIMIT   = 0.5e-3
 
-# A StrongARM of this size has about 0.5 mV rms of input noise. ngspice's
-# devices are silent in transient and it has no periodic noise analysis, so
-# this share is an estimate and is not simulated.
-COMPARATOR_NOISE = 0.5e-3
+# ngspice's devices are silent in transient and it has no periodic noise
+# analysis, so every noise figure comes from .noise at a held bias.
+ESTIMATES = ("det_noise_v, out_noise_v, comparator_noise_v, comparator_density_v and noise_v "
+             "are estimates from .noise runs, the comparator's integrated over its window "
+             "comparator_window_s")
 
 
 def environment(name):
@@ -57,6 +58,7 @@ def block_runs(folder, header, netlist, jobs):
                                   outputs=("model_bb_dc.txt", "model_bb_ac.txt"))
         result = blocks.baseband(path)
         rest = np.interp(0.0, result["input_v"], result["output_common_v"])
+        result["common_v"] = float(rest)
         path, _ = blocks.run_deck(folder / "bb_load", "model_bb_load", header, netlist,
                                   {"vcm": f"{detector['level_v']:.6f}", "cm": f"{rest:.6f}"},
                                   outputs=("model_bb_load.txt",))
@@ -66,6 +68,17 @@ def block_runs(folder, header, netlist, jobs):
     def noise():
         _, log = blocks.run_deck(folder / "noise", "model_noise", header, netlist)
         return blocks.noise(log)
+
+    # The comparator's inputs sit at the baseband's output common mode
+    def comparator(baseband_run):
+        common = baseband_run.result()["common_v"]
+        path, _ = blocks.run_deck(folder / "cmp_noise", "model_cmp_noise", header, netlist,
+                                  {"vcm": f"{common:.6f}"},
+                                  outputs=("model_cmp_window.txt", "model_cmp_noise.txt"))
+        result = blocks.comparator_window(path)
+        result.update(blocks.comparator_noise(path, result["window_s"]))
+        result["common_v"] = common
+        return result
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {
@@ -77,6 +90,8 @@ def block_runs(folder, header, netlist, jobs):
             "noise":       pool.submit(noise),
             "passives":    pool.submit(blocks.passives, folder / "passives", header, netlist),
         }
+        # Submitted last, so the baseband run it waits for is already taken
+        futures["comparator"] = pool.submit(comparator, futures["baseband"])
         runs = {name: future.result() for name, future in futures.items()}
     runs["detector"] = detector
     return runs
@@ -104,7 +119,7 @@ def build(runs, celsius):
 
     # Noise at the comparator input, referred to det - ref
     gain = bb["gain"]
-    noise = float(np.hypot(runs["noise"]["out_noise_v"], COMPARATOR_NOISE) / gain)
+    noise = float(np.hypot(runs["noise"]["out_noise_v"], runs["comparator"]["rms_v"]) / gain)
     model = receiver.Receiver(detector=detector, baseband=baseband,
                               threshold=runs["calibrated"]["threshold_v"],
                               offset=runs["calibrated"]["offset_v"], noise=noise, gain=gain)
@@ -183,7 +198,8 @@ def compact_json(record):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.bench")
-    parser.add_argument("--jobs", type=int, default=3)
+    # A shared machine can hold the bench to fewer processes than CI uses
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("FROWAKE_MODEL_JOBS", 3)))
     parser.add_argument("--words", type=int, default=WORDS)
     args = parser.parse_args(argv)
 
@@ -219,11 +235,15 @@ def main(argv=None):
         "gate_low_f": model.baseband.gate_low, "gate_high_f": model.baseband.gate_high,
         "threshold_v": model.threshold, "offset_v": model.offset, "offset_run_v": residual,
         "noise_v": model.noise, "det_noise_v": runs["noise"]["det_noise_v"],
-        "out_noise_v": runs["noise"]["out_noise_v"], "comparator_noise_v": COMPARATOR_NOISE,
+        "out_noise_v": runs["noise"]["out_noise_v"],
+        "comparator_noise_v": runs["comparator"]["rms_v"],
+        "comparator_density_v": runs["comparator"]["density_100mhz_v"],
+        "comparator_window_s": runs["comparator"]["window_s"],
+        "comparator_common_v": runs["comparator"]["common_v"],
         "vpeak_20mv_v": vpeak, "trim_code": runs["calibrated"]["trim_code"],
     }
     record = {
-        "corner": corner, "label": "model", "words": args.words, "seed": SEED,
+        "corner": corner, "label": "model", "estimates": ESTIMATES, "words": args.words, "seed": SEED,
         "conversion": {"vpeak_mv": [1e3 * v for v in det["vpeak_v"]],
                        "transistor_mv": [1e3 * v for v in det["shift_v"]],
                        "model_mv": (1e3 * fitted).tolist()},
@@ -234,7 +254,7 @@ def main(argv=None):
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     slim = {"generator": f"written by python3 -m model.bench at {corner} (the model bench)",
-            "corner": corner, "parameters": parameters,
+            "corner": corner, "estimates": ESTIMATES, "parameters": parameters,
             "load": {"inputs_mv": (1e3 * model.baseband.inputs).tolist(),
                      "outputs_mv": (1e3 * model.baseband.outputs).tolist(),
                      "current_pa": np.round(1e12 * model.baseband.current).astype(int).tolist()}}
@@ -242,7 +262,7 @@ def main(argv=None):
 
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
-    print("noise_v is an estimate from .noise and an assumed comparator share")
+    print(f"estimates: {ESTIMATES}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -225,6 +225,112 @@ def noise(log):
 
 
 # ------------------------------------------------------------------------------
+# Comparator noise
+# ------------------------------------------------------------------------------
+# ngspice's devices are silent in transient, so the comparator's noise is an
+# estimate. Its input pair integrates on dp and dn from the moment they leave
+# reset until the latch regenerates, and the held .noise run gives the
+# input-referred density of that current. An integrate-and-dump window of
+# length T weights the density by sinc^2(pi f T), which is a noise bandwidth
+# of 1/(2T) for white noise.
+
+START_SHARE = 0.10
+END_SHARE   = 0.25
+POINTS_PER_DECADE = 2000
+LOBES       = 8
+
+
+def integration_windows(time, clock, integrating, latch):
+    """Integration time after each rising clock edge but the first.
+
+    A window starts where the mean of dp and dn rises through a tenth of the
+    clock's high level and ends where the mean of rst and set rises through a
+    quarter of it, near the threshold of the latch's NMOS pair. Nothing is
+    integrated between the clock's edge and the first point, because the
+    comparator's own clock inverter turns the tail on about 0.4 ns later.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    high = float(clock.max())
+    if high <= 0:
+        raise BlockError("the clock never rises")
+    edges = measure.rising_edges(time, clock, 0.5 * high)
+    if len(edges) < 3:
+        raise BlockError(f"{len(edges)} rising clock edges, three or more needed")
+    bounds = list(edges[1:]) + [float(time[-1])]
+    windows = []
+    for edge, bound in zip(edges[1:], bounds[1:]):
+        inside = (time >= edge) & (time <= bound)
+        starts = measure.rising_edges(time[inside], np.asarray(integrating)[inside], START_SHARE * high)
+        if not starts:
+            raise BlockError(f"dp and dn never leave reset after the edge at {edge:.4g} s")
+        later = inside & (time >= starts[0])
+        ends = measure.rising_edges(time[later], np.asarray(latch)[later], END_SHARE * high)
+        if not ends:
+            raise BlockError(f"the latch never regenerates after the edge at {edge:.4g} s")
+        windows.append(float(ends[0] - starts[0]))
+    return windows
+
+
+def comparator_window(folder):
+    """Shortest integration window of the clocked comparator, and every window."""
+    path = Path(folder) / "model_cmp_window.txt"
+    try:
+        columns = measure.read_wrdata(str(path))
+        time = columns[next(iter(columns))]
+        clock = measure.column(columns, "clk")
+        dp, dn = measure.column(columns, "xcmp.dp"), measure.column(columns, "xcmp.dn")
+        rst, set_ = measure.column(columns, "xcmp.rst"), measure.column(columns, "xcmp.set")
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from error
+    integrating = (np.asarray(dp) + np.asarray(dn)) / 2
+    latch = (np.asarray(rst) + np.asarray(set_)) / 2
+    windows = integration_windows(time, clock, integrating, latch)
+    return {"window_s": min(windows), "windows_s": windows}
+
+
+def window_rms(frequency, density, window):
+    """Rms of an input-referred density seen through an integrating window.
+
+    The density is interpolated on a log-log scale. Beyond LOBES lobes of the
+    sinc^2 weight its mean, 1 / (2 (pi f T)^2), stands in for the lobes.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise BlockError("the noise spectrum needs two or more points of frequency and density")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise BlockError("the noise spectrum holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BlockError("the noise spectrum's frequencies do not rise from above zero")
+    if np.any(density <= 0):
+        raise BlockError("the noise spectrum holds a density that is not positive")
+    if not window > 0:
+        raise BlockError(f"integration window of {window} s")
+
+    decades = math.log10(frequency[-1] / frequency[0])
+    grid = np.geomspace(frequency[0], frequency[-1], int(POINTS_PER_DECADE * decades) + 2)
+    spectrum = np.exp(np.interp(np.log(grid), np.log(frequency), 2 * np.log(density)))
+    x = np.pi * grid * window
+    weight = np.where(x < LOBES * np.pi, np.sinc(grid * window) ** 2, 0.5 / x ** 2)
+    return float(math.sqrt(np.trapezoid(spectrum * weight, grid)))
+
+
+def comparator_noise(folder, window):
+    """Input-referred rms noise of the comparator over its window, an estimate."""
+    path = Path(folder) / "model_cmp_noise.txt"
+    try:
+        columns = measure.read_wrdata(str(path))
+        frequency = columns[next(iter(columns))]
+        density = measure.column(columns, "inoise_spectrum")
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from error
+    return {"rms_v": window_rms(frequency, density, window),
+            "density_100mhz_v": float(np.exp(np.interp(math.log(100e6), np.log(frequency),
+                                                       np.log(density))))}
+
+
+# ------------------------------------------------------------------------------
 # Detector passives
 # ------------------------------------------------------------------------------
 # Ce, Cf and Rf are measured alone at the corner, with the sizes that the

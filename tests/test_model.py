@@ -311,3 +311,107 @@ def test_baseband_load_reads_rows_by_output(tmp_path):
     table = blocks.baseband_load(tmp_path)["current_a"]
     assert table[0, -1] == pytest.approx(1e-6 * inputs[-1] - 2e-6 * outputs[0], rel=1e-5)
     assert table[-1, 0] == pytest.approx(1e-6 * inputs[0] - 2e-6 * outputs[-1], rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Comparator noise
+# ------------------------------------------------------------------------------
+
+def comparator_record(windows, period=500e-9, high=1.2, step=10e-12):
+    """Clock, integrating nodes and latch, with the given window after each edge.
+
+    Each edge is followed by a 0.4 ns delay, a 0.2 ns ramp of dp and dn from
+    0 to high and a ramp of rst and set that reaches a quarter of high after
+    the window has run from the tenth-of-high point of dp and dn.
+    """
+    time = np.arange(0, period * (len(windows) + 0.5), step)
+    clock = np.zeros_like(time)
+    integrating = np.zeros_like(time)
+    latch = np.zeros_like(time)
+    for index, window in enumerate(windows):
+        edge = (index + 0.5) * period
+        clock += np.clip((time - edge) / 50e-12, 0, 1) * (time < edge + period / 2)
+        start = edge + 0.4e-9
+        ramp = np.clip((time - start) / 0.2e-9, 0, 1) * (time < edge + period / 2)
+        integrating += ramp
+        begin = start + 0.02e-9
+        latch += np.clip((time - begin) / (4 * window), 0, 1) * (time < edge + period / 2)
+    return time, high * clock, high * integrating, high * latch
+
+
+def test_integration_window_is_read_after_each_edge_but_the_first():
+    time, clock, integrating, latch = comparator_record([1e-9, 0.2e-9, 0.2e-9, 0.2e-9])
+    windows = blocks.integration_windows(time, clock, integrating, latch)
+    assert windows == pytest.approx([0.2e-9] * 3, rel=0.02)
+
+
+@pytest.mark.parametrize("order", [[0.3e-9, 0.15e-9], [0.15e-9, 0.3e-9]])
+def test_comparator_window_takes_the_shortest(tmp_path, order):
+    time, clock, integrating, latch = comparator_record([0.3e-9] + order)
+    lines = ["time v(clk) v(xcmp.dp) v(xcmp.dn) v(xcmp.rst) v(xcmp.set)"]
+    lines += [f"{t:.6e} {c:.6e} {i:.6e} {i:.6e} {r:.6e} {r:.6e}"
+              for t, c, i, r in zip(time, clock, integrating, latch)]
+    (tmp_path / "model_cmp_window.txt").write_text("\n".join(lines) + "\n")
+    assert blocks.comparator_window(tmp_path)["window_s"] == pytest.approx(0.15e-9, rel=0.02)
+
+
+def test_a_latch_that_never_regenerates_fails():
+    time, clock, integrating, _ = comparator_record([0.2e-9] * 3)
+    with pytest.raises(blocks.BlockError):
+        blocks.integration_windows(time, clock, integrating, np.zeros_like(time))
+
+
+def test_a_dead_clock_fails():
+    time, _, integrating, latch = comparator_record([0.2e-9] * 3)
+    with pytest.raises(blocks.BlockError):
+        blocks.integration_windows(time, np.zeros_like(time), integrating, latch)
+
+
+def test_white_noise_through_a_window_has_bandwidth_one_over_two_t():
+    frequency = np.geomspace(1.0, 1e13, 200)
+    density = np.full_like(frequency, 10e-9)
+    rms = blocks.window_rms(frequency, density, 0.5e-9)
+    assert rms == pytest.approx(10e-9 / math.sqrt(2 * 0.5e-9), rel=0.01)
+
+
+def test_flicker_noise_in_a_short_window_keeps_its_plain_integral():
+    # K/f from 1 Hz to 1 MHz, with sinc^2 close to 1 over the whole span
+    frequency = np.geomspace(1.0, 1e6, 61)
+    density = np.sqrt(1e-12 / frequency)
+    rms = blocks.window_rms(frequency, density, 1e-12)
+    assert rms == pytest.approx(math.sqrt(1e-12 * math.log(1e6)), rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, density, window", [
+    ([1e3], [1e-8], 1e-9),
+    ([1e3, 1e4], [1e-8], 1e-9),
+    ([1e4, 1e3], [1e-8, 1e-8], 1e-9),
+    ([0.0, 1e3], [1e-8, 1e-8], 1e-9),
+    ([1e3, 1e4], [1e-8, float("nan")], 1e-9),
+    ([1e3, 1e4], [1e-8, -1e-8], 1e-9),
+    ([1e3, 1e4], [1e-8, 1e-8], 0.0),
+])
+def test_a_bad_noise_spectrum_fails(frequency, density, window):
+    with pytest.raises(blocks.BlockError):
+        blocks.window_rms(frequency, density, window)
+
+
+def test_missing_comparator_records_fail(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_window(tmp_path)
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_noise(tmp_path, 1e-9)
+
+
+def test_garbled_noise_record_fails(tmp_path):
+    (tmp_path / "model_cmp_noise.txt").write_text(
+        "frequency inoise_spectrum\n1.0e2 2.5e-6\n1.2e2 oops\n1.4e2 2.3e-6\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_noise(tmp_path, 1e-9)
+
+
+def test_noise_record_without_its_column_fails(tmp_path):
+    (tmp_path / "model_cmp_noise.txt").write_text(
+        "frequency onoise_spectrum\n1.0e2 2.5e-6\n1.2e2 2.4e-6\n1.4e2 2.3e-6\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_noise(tmp_path, 1e-9)
