@@ -73,9 +73,9 @@ MID_PEAKS := 20.4m,40.8m,81.6m
 # Data start over 8 phases of the 500 ns clock
 PHASES    := 80.13u,80.1925u,80.255u,80.3175u,80.38u,80.4425u,80.505u,80.5675u
 
-.PHONY: sweeps crossings midamp phases offset-corners missrate
+.PHONY: sweeps crossings midamp phases offset-corners missrate clock-range
 
-sweeps: crossings midamp phases offset-corners rxsearch missrate
+sweeps: crossings midamp phases offset-corners rxsearch missrate clock-range
 
 crossings: all | $(SWEEPS)
 	@status=0; \
@@ -113,6 +113,19 @@ missrate: all | $(SWEEPS)
 	  --out $(SWEEPS)/missrate-runs 2>&1 | tee $(SWEEPS)/missrate-runs.log
 	python3 -m model.missrate --params $(SWEEPS)/missrate-runs/spec/model/fast/parameters.json \
 	  --out $(SWEEPS)/missrate.csv 2>&1 | tee $(SWEEPS)/missrate.log
+
+# The host clock from 1.7 to 2.4 MHz in 5 kHz steps: the model's decisions at
+# tt, slow and fast through the RTL in Icarus, at 20 and 300 mV
+CLOCK_RUNS := $(SWEEPS)/clock-range-runs/spec/model
+
+clock-range: all | $(SWEEPS)
+	@status=0; \
+	$(SIM) signoff/frowake.toml model --corner tt,slow,fast \
+	  --out $(SWEEPS)/clock-range-runs 2>&1 | tee $(SWEEPS)/clock-range-runs.log || status=1; \
+	python3 -m model.clockrange --jobs $(JOBS) \
+	  --params $(foreach corner,tt slow fast,$(CLOCK_RUNS)/$(corner)/parameters.json) \
+	  --out $(SWEEPS)/clock-range.csv 2>&1 | tee $(SWEEPS)/clock-range.log || status=1; \
+	exit $$status
 
 $(SWEEPS):
 	mkdir -p $@

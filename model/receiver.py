@@ -23,7 +23,7 @@ PREAMBLE   = "1010"
 WORD_BITS  = 16
 LEAD_BITS  = 2
 TAIL_BITS  = 2
-IDLE_BITS  = 10
+IDLE_CLOCKS = 80
 
 
 def thermal_voltage(celsius):
@@ -281,13 +281,13 @@ class Receiver:
             result[index] = bb
         return result
 
-    def decisions(self, sent, onsets, vpeak, clocks, offset, rng):
-        """Comparator decisions at each clock for rows of sent bits.
+    def decisions(self, sent, onsets, vpeak, clocks, offset, rng, clock_s=CLOCK_S):
+        """Comparator decisions at each clock of period clock_s for rows of sent bits.
 
         Bit k of a row is on the air from (LEAD_BITS + k) BIT_S plus that
-        row's onset, which the 25 ns step resolves. The baseband's input is
-        shifted so that the slicer flips where det - ref equals the threshold
-        plus the offset.
+        row's onset, which the step of about 25 ns resolves. The baseband's
+        input is shifted so that the slicer flips where det - ref equals the
+        threshold plus the offset.
         """
         words, bits = sent.shape
         columns = np.zeros((bits + 4, words))
@@ -303,14 +303,15 @@ class Receiver:
         emitter = np.zeros(words)
         output = np.zeros(words)
         bb = np.full(words, float(self.baseband.rest(shift)))
-        steps_per_clock = int(round(CLOCK_S / STEP_S))
+        steps_per_clock = max(1, int(round(clock_s / STEP_S)))
+        step = clock_s / steps_per_clock
         result = np.zeros((words, clocks), dtype=bool)
         time = 0.0
         for clock in range(clocks):
             result[:, clock] = (bb + self.gain * self.noise * rng.standard_normal(words)) > 0
             for _ in range(steps_per_clock):
                 # Every row is in bit k of the earliest row or still in bit k - 1
-                middle = time + 0.5 * STEP_S
+                middle = time + 0.5 * step
                 k = min(int(np.floor((middle - earliest) / BIT_S)), bits + 1)
                 late = middle < first + k * BIT_S
                 since = middle - first - np.where(late, k - 1, k) * BIT_S
@@ -322,9 +323,9 @@ class Receiver:
                     level = columns[0]
                 drive = np.exp(np.interp(level, levels, log_drives))
                 gate = self.baseband.gate(shift + output)
-                emitter, output = self.detector.substep(emitter, output, drive, STEP_S, gate)
-                bb = self.baseband.step(bb, shift + output, STEP_S)
-                time += STEP_S
+                emitter, output = self.detector.substep(emitter, output, drive, step, gate)
+                bb = self.baseband.step(bb, shift + output, step)
+                time += step
         return result
 
 
@@ -426,10 +427,19 @@ def draw_words(rng, count):
     return np.array([sent_bits(word) for word in words], dtype=bool)
 
 
-def frame_clocks(tail_bits=TAIL_BITS):
+def frame_clocks(tail_bits=TAIL_BITS, clock_s=CLOCK_S):
     """Clocks of a frame: lead zeros, preamble, word and tail zeros.
 
     Two tail bits hold the strobe of the last bit and any late 1. A frame for
-    the logic testbench ends in IDLE_BITS instead, so that the logic goes idle.
+    the logic testbench ends in idle_bits instead, so that the logic goes idle.
     """
-    return int(round((LEAD_BITS + len(PREAMBLE) + WORD_BITS + tail_bits) * BIT_S / CLOCK_S))
+    return int(round((LEAD_BITS + len(PREAMBLE) + WORD_BITS + tail_bits) * BIT_S / clock_s))
+
+
+def idle_bits(clock_s=CLOCK_S):
+    """Tail bits that hold IDLE_CLOCKS clocks or more, 10 at 2 MHz.
+
+    The logic goes idle eight strobes after the last 1, and a strobe comes
+    every eight clocks at any clock rate, so the tail is counted in clocks.
+    """
+    return math.ceil(round(IDLE_CLOCKS * clock_s / BIT_S, 6))

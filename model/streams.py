@@ -39,18 +39,33 @@ def load(path):
         raise ValueError(f"cannot read model parameters from {path}: {error}") from error
 
 
-def frames(model, vpeak, rng):
+def frames(model, vpeak, rng, clock_s=receiver.CLOCK_S):
     """Sent bits, the model's strobed bits and the decisions of each frame."""
-    alignments = np.repeat(np.arange(ALIGNMENTS) * receiver.CLOCK_S / ALIGNMENTS, WORDS_PER_ALIGNMENT)
-    onsets = np.concatenate([alignments, rng.uniform(0, receiver.CLOCK_S, RANDOM_ONSETS)])
+    alignments = np.repeat(np.arange(ALIGNMENTS) * clock_s / ALIGNMENTS, WORDS_PER_ALIGNMENT)
+    onsets = np.concatenate([alignments, rng.uniform(0, clock_s, RANDOM_ONSETS)])
     sent = receiver.draw_words(rng, len(onsets))
-    decisions = model.decisions(sent, onsets, vpeak, receiver.frame_clocks(receiver.IDLE_BITS),
-                                model.offset, rng)
+    clocks = receiver.frame_clocks(receiver.idle_bits(clock_s), clock_s)
+    decisions = model.decisions(sent, onsets, vpeak, clocks, model.offset, rng, clock_s)
     strobes, bits = receiver.recover(decisions)
     recovered = receiver.strobed_bits(strobes, bits)
     for row in range(len(onsets)):
         yield ("".join("1" if bit else "0" for bit in sent[row]), recovered[row] or "-",
                "".join("1" if bit else "0" for bit in decisions[row]), onsets[row])
+
+
+def write(model, path, source, clock_s=receiver.CLOCK_S, amplitudes=AMPLITUDES):
+    """A stream file of every amplitude, one frame a line."""
+    rng = np.random.default_rng(SEED)
+    lines = [f"# Comparator decisions from model.streams (seed {SEED}), parameters {source}",
+             "# frame SENT MODEL DECISIONS, one decision per clock"]
+    if clock_s != receiver.CLOCK_S:
+        lines.append(f"# host clock period {1e9 * clock_s:.3f} ns")
+    for name, vpeak in amplitudes.items():
+        lines.append(f"# {name}: {ALIGNMENTS} clock alignments of {WORDS_PER_ALIGNMENT} words, "
+                     f"then {RANDOM_ONSETS} random onsets")
+        for sent, recovered, decisions, onset in frames(model, vpeak, rng, clock_s):
+            lines.append(f"frame {sent} {recovered} {decisions}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -59,16 +74,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    model = load(args.params)
-    rng = np.random.default_rng(SEED)
-    lines = [f"# Comparator decisions from model.streams (seed {SEED}), parameters {Path(args.params).name}",
-             "# frame SENT MODEL DECISIONS, one decision per clock"]
-    for name, vpeak in AMPLITUDES.items():
-        lines.append(f"# {name}: {ALIGNMENTS} clock alignments of {WORDS_PER_ALIGNMENT} words, "
-                     f"then {RANDOM_ONSETS} random onsets")
-        for sent, recovered, decisions, onset in frames(model, vpeak, rng):
-            lines.append(f"frame {sent} {recovered} {decisions}")
-    Path(args.out).write_text("\n".join(lines) + "\n")
+    write(load(args.params), args.out, Path(args.params).name)
     return 0
 
 

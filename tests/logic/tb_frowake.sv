@@ -10,8 +10,6 @@ module tb_frowake;
   // Timing and stimulus constants
   // ----------------------------------------------------------------------------
 
-  localparam real    HALF        = 250.0;
-  localparam real    PERIOD      = 500.0;
   localparam real    BIT         = 4000.0;
   localparam integer CAL_CYCLES  = 132;
   localparam integer STREAM_BITS = 12;
@@ -65,9 +63,14 @@ module tb_frowake;
   // Clock
   // ----------------------------------------------------------------------------
 
-  logic clk_enable = 1'b0;
+  // +clock_period_ps sets another host clock for the stream test. The loop
+  // starts on clk_enable, which every group raises after the plusarg is read.
+  real  period      = 500.0;
+  real  half_period = 250.0;
+  logic clk_enable  = 1'b0;
 
-  always #(HALF) if (clk_enable) clk = ~clk;
+  always @(posedge clk_enable)
+    while (clk_enable) #(half_period) clk = ~clk;
 
   // ----------------------------------------------------------------------------
   // Comparator models
@@ -105,7 +108,7 @@ module tb_frowake;
   always @(negedge clk)
     case (mode)
       MODE_MODEL:  cmp = (offset - trim_effective(trim, ctr_en)) > 0;
-      MODE_STREAM: cmp = envelope($realtime + HALF);
+      MODE_STREAM: cmp = envelope($realtime + half_period);
       MODE_LIST: begin
         cmp = (list_index < 256) ? level_list[list_index] : 1'b0;
         list_index++;
@@ -131,7 +134,7 @@ module tb_frowake;
         failures++;
       end else if (rx_strobe) begin
         if (strobes < MAX_STROBES) begin
-          strobe_time[strobes] = $realtime - PERIOD;
+          strobe_time[strobes] = $realtime - period;
           strobe_bit[strobes]  = rx_bit;
         end
         strobes++;
@@ -182,7 +185,7 @@ module tb_frowake;
     offset = 2030;
     thr    = 1'b1;
     rst_n  = 1'b0;
-    #(2 * PERIOD);
+    #(2 * period);
     release_and_search(rise_edge);
     check(rise_edge == CAL_CYCLES, "cal_done after 132 edges");
     intervals = 0;
@@ -217,7 +220,7 @@ module tb_frowake;
 
   // Latest rising clock edge at or before now
   function automatic real last_edge;
-    return $floor(($realtime - HALF) / PERIOD) * PERIOD + HALF;
+    return $floor(($realtime - half_period) / period) * period + half_period;
   endfunction
 
   task automatic check_strobes(input real start, input integer expected, input string label);
@@ -287,11 +290,11 @@ module tb_frowake;
     rst_n = 1'b1;
     clk   = 1'b0;
     repeat (20) begin
-      #(HALF) clk = 1'b1;
-      #(HALF) clk = 1'b0;
+      #(half_period) clk = 1'b1;
+      #(half_period) clk = 1'b0;
     end
     clk = 1'bx;
-    #(HALF);
+    #(half_period);
     rst_n = 1'b0;
     #1;
     count_unknown("reset after unknown inputs");
@@ -326,7 +329,7 @@ module tb_frowake;
       mode  = MODE_MODEL;
       thr   = cases[0];
       rst_n = 1'b0;
-      #(2 * PERIOD);
+      #(2 * period);
       release_and_search(rise_edge);
       check(rise_edge == CAL_CYCLES, "cal_done after 132 edges");
 
@@ -392,7 +395,7 @@ module tb_frowake;
       end
       rst_n      = 1'b0;
       mode       = MODE_FIXED;
-      #(2 * PERIOD);
+      #(2 * period);
       list_index = 0;
       mode       = MODE_LIST;
       release_and_search(rise_edge);
@@ -440,7 +443,7 @@ module tb_frowake;
     list_index = 0;
     mode       = MODE_LIST;
     @(negedge clk);
-    first_edge = $realtime + HALF;
+    first_edge = $realtime + half_period;
     repeat (8 * BLOCK + 80) @(posedge clk);
     collect = 1'b0;
 
@@ -452,8 +455,8 @@ module tb_frowake;
     end
     for (int k = 0; k < strobes && k < expected; k++) begin
       want      = (k < 16 && k % 2 == 0) ? ((k / 2) >= 3 && (k / 2) != 4) : 1'b0;
-      want_time = (k < 16) ? first_edge + ((k / 2) * BLOCK + 11 + (k % 2) * 8) * PERIOD
-                           : first_edge + (7 * BLOCK + 11 + (k - 14) * 8) * PERIOD;
+      want_time = (k < 16) ? first_edge + ((k / 2) * BLOCK + 11 + (k % 2) * 8) * period
+                           : first_edge + (7 * BLOCK + 11 + (k - 14) * 8) * period;
       if (strobe_bit[k] !== want || strobe_time[k] != want_time) begin
         $display("FAIL phase: strobe %0d read %b at %0.1f ns, %b at %0.1f ns expected", k,
                  strobe_bit[k], strobe_time[k], want, want_time);
@@ -526,7 +529,7 @@ module tb_frowake;
     rst_n = 1'b0;
     #1;
     check(trim === 6'b100000 && dout[6:0] === 7'b0, "outputs at reset values");
-    #(4 * PERIOD);
+    #(4 * period);
     check(dout === 13'b1_0000_0000_0000, "outputs held in reset");
     collect = 1'b0;
     check_strobes(start, 6, "strobes before reset");
@@ -728,12 +731,18 @@ module tb_frowake;
   // Icarus compares a plusarg string reliably only as a packed vector
   logic [8*16-1:0] test;
   integer          msb_percent;
+  integer          period_ps;
 
   initial begin
     if (!$value$plusargs("test=%s", test))
       test = "search";
     if (!$value$plusargs("msb_percent=%d", msb_percent))
       msb_percent = 100;
+    if ($value$plusargs("clock_period_ps=%d", period_ps)) begin
+      period      = period_ps / 1000.0;
+      half_period = period / 2;
+      $display("host clock period %0.3f ns", period);
+    end
 
     if      (test == "reset")    test_reset;
     else if (test == "search")   test_search(msb_percent);
