@@ -115,7 +115,8 @@ missrate: all | $(SWEEPS)
 	  --out $(SWEEPS)/missrate.csv 2>&1 | tee $(SWEEPS)/missrate.log
 
 # The host clock from 1.7 to 2.4 MHz in 5 kHz steps: the model's decisions at
-# tt, slow and fast through the RTL in Icarus, at 20 and 300 mV
+# tt, slow and fast through the RTL in Icarus, at 20 and 300 mV, for the
+# streams' random words and, where those pass, the words of long free runs
 CLOCK_RUNS := $(SWEEPS)/clock-range-runs/spec/model
 
 clock-range: all | $(SWEEPS)

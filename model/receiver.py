@@ -413,6 +413,18 @@ def longest_zero_run(bits):
     return longest
 
 
+def longest_free_run(bits):
+    """Most bits from one 0-to-1 change to the next or to the end of the bits.
+
+    The recovery's phase count runs freely over these bits, so a clock off
+    its nominal rate moves the strobes furthest in the longest such run.
+    """
+    rises = [index for index, bit in enumerate(bits) if bit and (index == 0 or not bits[index - 1])]
+    if not rises:
+        return 0
+    return max(end - start for start, end in zip(rises, rises[1:] + [len(bits)]))
+
+
 def sent_bits(word):
     return [int(c) for c in PREAMBLE] + [(word >> (WORD_BITS - 1 - k)) & 1 for k in range(WORD_BITS)]
 

@@ -39,11 +39,19 @@ def load(path):
         raise ValueError(f"cannot read model parameters from {path}: {error}") from error
 
 
-def frames(model, vpeak, rng, clock_s=receiver.CLOCK_S):
-    """Sent bits, the model's strobed bits and the decisions of each frame."""
-    alignments = np.repeat(np.arange(ALIGNMENTS) * clock_s / ALIGNMENTS, WORDS_PER_ALIGNMENT)
-    onsets = np.concatenate([alignments, rng.uniform(0, clock_s, RANDOM_ONSETS)])
-    sent = receiver.draw_words(rng, len(onsets))
+def frames(model, vpeak, rng, clock_s=receiver.CLOCK_S, words=None):
+    """Sent bits, the model's strobed bits and the decisions of each frame.
+
+    Given words are each sent at every clock alignment, with no random onsets.
+    """
+    if words is None:
+        alignments = np.repeat(np.arange(ALIGNMENTS) * clock_s / ALIGNMENTS, WORDS_PER_ALIGNMENT)
+        onsets = np.concatenate([alignments, rng.uniform(0, clock_s, RANDOM_ONSETS)])
+        sent = receiver.draw_words(rng, len(onsets))
+    else:
+        onsets = np.tile(np.arange(ALIGNMENTS) * clock_s / ALIGNMENTS, len(words))
+        sent = np.repeat(np.array([receiver.sent_bits(word) for word in words], dtype=bool),
+                         ALIGNMENTS, axis=0)
     clocks = receiver.frame_clocks(receiver.idle_bits(clock_s), clock_s)
     decisions = model.decisions(sent, onsets, vpeak, clocks, model.offset, rng, clock_s)
     strobes, bits = receiver.recover(decisions)
@@ -53,7 +61,7 @@ def frames(model, vpeak, rng, clock_s=receiver.CLOCK_S):
                "".join("1" if bit else "0" for bit in decisions[row]), onsets[row])
 
 
-def write(model, path, source, clock_s=receiver.CLOCK_S, amplitudes=AMPLITUDES):
+def write(model, path, source, clock_s=receiver.CLOCK_S, amplitudes=AMPLITUDES, words=None):
     """A stream file of every amplitude, one frame a line."""
     rng = np.random.default_rng(SEED)
     lines = [f"# Comparator decisions from model.streams (seed {SEED}), parameters {source}",
@@ -61,9 +69,12 @@ def write(model, path, source, clock_s=receiver.CLOCK_S, amplitudes=AMPLITUDES):
     if clock_s != receiver.CLOCK_S:
         lines.append(f"# host clock period {1e9 * clock_s:.3f} ns")
     for name, vpeak in amplitudes.items():
-        lines.append(f"# {name}: {ALIGNMENTS} clock alignments of {WORDS_PER_ALIGNMENT} words, "
-                     f"then {RANDOM_ONSETS} random onsets")
-        for sent, recovered, decisions, onset in frames(model, vpeak, rng, clock_s):
+        if words is None:
+            lines.append(f"# {name}: {ALIGNMENTS} clock alignments of {WORDS_PER_ALIGNMENT} words, "
+                         f"then {RANDOM_ONSETS} random onsets")
+        else:
+            lines.append(f"# {name}: {len(words)} given words at {ALIGNMENTS} clock alignments each")
+        for sent, recovered, decisions, onset in frames(model, vpeak, rng, clock_s, words):
             lines.append(f"frame {sent} {recovered} {decisions}")
     Path(path).write_text("\n".join(lines) + "\n")
 

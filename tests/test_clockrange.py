@@ -2,6 +2,7 @@
 # test_clockrange.py  Host clock sweep of the bit recovery
 # ==============================================================================
 
+import numpy as np
 import pytest
 
 from frowake import logic
@@ -52,6 +53,34 @@ def test_range_needs_the_nominal_clock_to_pass():
         clockrange.clock_range({1.9e6: True, 2.1e6: True})
 
 
+def rows_of(results):
+    """Rows of both amplitudes of each word set, passing where results says so."""
+    rows = []
+    for (corner, frequency, word_set), passed in results.items():
+        for amplitude in streams.AMPLITUDES:
+            row = dict.fromkeys(clockrange.COLUMNS, "")
+            row.update(corner=corner, frequency_hz=f"{frequency:.0f}", words=word_set,
+                       amplitude=amplitude, word_misses=0 if passed else 3, stray_strobes=0)
+            rows.append(row)
+    return rows
+
+
+def test_long_runs_count_only_where_they_were_run():
+    rows = rows_of({("tt", 1.9e6, "random"): False, ("tt", 2.0e6, "random"): True,
+                    ("tt", 2.0e6, "long"): True, ("tt", 2.1e6, "random"): True,
+                    ("tt", 2.2e6, "random"): True, ("tt", 2.2e6, "long"): False})
+    assert clockrange.passing_clocks(rows, "random") == {
+        "tt": {1.9e6: False, 2.0e6: True, 2.1e6: True, 2.2e6: True}}
+    assert clockrange.passing_clocks(rows, "random", "long") == {
+        "tt": {1.9e6: False, 2.0e6: True, 2.1e6: False, 2.2e6: False}}
+
+
+def test_one_failing_amplitude_fails_the_clock():
+    rows = rows_of({("tt", 2.0e6, "random"): True})
+    rows[1]["word_misses"] = 1
+    assert clockrange.passing_clocks(rows, "random") == {"tt": {2.0e6: False}}
+
+
 def test_a_row_not_made_is_not_received():
     row = dict.fromkeys(clockrange.COLUMNS, "")
     row.update(word_misses=0, stray_strobes=0)
@@ -65,6 +94,34 @@ def test_a_row_not_made_is_not_received():
 # ------------------------------------------------------------------------------
 # Model and testbench at another clock
 # ------------------------------------------------------------------------------
+
+def test_longest_free_run():
+    assert receiver.longest_free_run([1, 0, 1, 0]) == 2
+    assert receiver.longest_free_run([1, 1, 1, 0, 0, 1, 0]) == 5
+    assert receiver.longest_free_run([0, 0, 1, 1]) == 2
+    assert receiver.longest_free_run([0, 0]) == 0
+    assert receiver.longest_free_run(receiver.sent_bits(0xFFFF)) == 16
+    assert receiver.longest_free_run(receiver.sent_bits(0xAAAA)) == 2
+
+
+def test_long_words_are_valid_and_long():
+    assert 0xFFFF in clockrange.LONG_WORDS and 0xAAAA not in clockrange.LONG_WORDS
+    for word in clockrange.LONG_WORDS:
+        bits = receiver.sent_bits(word)
+        assert receiver.longest_free_run(bits) >= clockrange.LONG_RUN
+        assert receiver.longest_zero_run(bits) <= receiver.LONGEST_ZERO_RUN
+
+
+def test_given_words_are_sent_at_every_alignment():
+    model = streams.load(streams.PARAMETERS)
+    found = list(streams.frames(model, 0.3, np.random.default_rng(1), words=[0xFFFF, 0xF0F0]))
+    assert len(found) == 2 * streams.ALIGNMENTS
+    assert [sent for sent, _, _, _ in found] == (["1010" + "1" * 16] * streams.ALIGNMENTS
+                                                + ["1010" + "11110000" * 2] * streams.ALIGNMENTS)
+    onsets = [onset for _, _, _, onset in found[:streams.ALIGNMENTS]]
+    assert onsets == pytest.approx([k * receiver.CLOCK_S / streams.ALIGNMENTS
+                                    for k in range(streams.ALIGNMENTS)])
+
 
 def test_frames_keep_the_logic_idle_margin_at_any_clock():
     for frequency in (1.6 * MHZ, 2.0 * MHZ, 2.4 * MHZ):
@@ -86,7 +143,7 @@ def test_both_sides_take_the_changed_clock(tmp_path):
         assert row["error"] == "" and row["word_misses"] == 0 and row["model_mismatches"] == 0
     for row in rows[1.8 * MHZ].values():
         assert row["error"] == ""
-        assert row["word_misses"] == clockrange.FRAMES and row["model_mismatches"] == 0
+        assert row["word_misses"] == clockrange.expected_frames(None) and row["model_mismatches"] == 0
 
 
 def test_a_run_that_cannot_be_made_is_reported(tmp_path):
