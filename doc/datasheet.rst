@@ -399,6 +399,49 @@ the supply rise, are rows of section 3.
    * - rx_strobe pulse
      - 1
 
+4.4 Host clock
+~~~~~~~~~~~~~~
+
+The bit recovery counts eight clock cycles a bit and takes its timing from 0-to-1
+changes of rx_data only. A host clock away from 2 MHz therefore moves the strobes
+through the bit by eight periods less 4 us at each bit of a free run, the bits from one
+0-to-1 change to the next, and a word can hold a free run of up to 16 bits (for example
+1111111100000000). The host clock must lie in the range given in the following table
+for the word to be received with no error at 250 kb/s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Corner
+     - Random words (MHz)
+     - Random and long-run words (MHz)
+   * - tt
+     - 1.975 to 2.110
+     - 1.990 to 2.065
+   * - slow
+     - 1.975 to 2.105
+     - 1.990 to 2.055
+   * - fast
+     - 1.975 to 2.130
+     - 1.990 to 2.070
+   * - every corner
+     - 1.975 to 2.105
+     - 1.990 to 2.055
+
+The ranges come from the model's decisions taken at each clock and fed to the RTL in
+Icarus at the same clock, in steps of 5 kHz, at 20 and at 300 mV peak (model, run X7 of
+the Frowake verification record, section 9). The random words are those of the logic
+bench, at 8 clock alignments and 32 random onsets. The long-run words are the 168 valid
+words whose longest free run is 13 bits or more, each at the 8 alignments, which fail
+first on both sides. A host that may send any word must therefore hold its clock within
+1.990 to 2.055 MHz, which is -0.5% to +2.75% of 2 MHz. The slow side is narrow because
+the vote of the samples at phases 4 to 6 already lies late in the bit at 2 MHz, at
+20 mV most of all, where the onset is seen last. The fast side ends where early strobes
+reach the stretched end of a 300 mV 1, which is longest at the slow corner. At 1.8 MHz
+every word is lost. The calibration counts cycles, so it still ends 132 cycles after the
+release of rst_n.
+
 5. Characteristic curves
 ------------------------
 
@@ -456,11 +499,9 @@ is cut off. The baseband integrates the current that its pair and DAC deliver in
 the outputs, taken over input and output from a two-dimensional .dc sweep, so that it
 follows the pair's clipping at large inputs. The residual offset and the threshold
 come from a static repeat of the offset search on the baseband, and the comparator
-decides the sign at each clock with Gaussian noise added. The noise is an estimate:
-the integrated output noise of detector and baseband from .noise, and 0.5 mV rms
-assumed for the comparator, because ngspice's devices are silent in transient. The
-logic's bit recovery is repeated with the RTL's rules, and the logic bench checks the
-RTL against it on the same decision streams.
+decides the sign at each clock with Gaussian noise added, whose estimate is described
+below. The logic's bit recovery is repeated with the RTL's rules, and the logic bench
+checks the RTL against it on the same decision streams.
 
 The parameters at each corner are given in the following table (model, run G).
 
@@ -501,9 +542,60 @@ The parameters at each corner are given in the following table (model, run G).
      - 89
      - 104
 
+The noise is an estimate, because ngspice's devices are silent in transient and it has
+no periodic noise analysis. The share of detector and baseband is their output noise
+from .noise, integrated from 100 Hz to 10 GHz. The comparator's share comes from a
+block run of the comparator at the same corner. Its input-referred density is taken
+from .noise with the clock high, the inputs at the baseband's output common mode and
+the integrating nodes dp and dn held at vdd/4, where the input pair is saturated and
+the latch is still off. The density is weighted by sinc^2(pi f T) of the comparator's
+integration window T, which is a noise bandwidth of 1/(2T) for white noise. T is
+measured in a transient of the same comparator, driven by the host clock through the
+kit's buffer, from dp and dn leaving reset to the latch outputs reaching a quarter of
+the supply, where the latch's NMOS pair turns on. Timed from the clock's edge, T would
+also hold the delay of the comparator's own clock inverter, in which nothing is
+integrated, and the estimate would fall by about 40%. Flicker noise is integrated from
+100 Hz like the rest, so it counts as fresh at every decision, although over a word it
+acts more like a slow offset. The part below 1 MHz, mostly flicker noise, is 0.07 to
+0.10 mV of the comparator's figure. The noise row of the table above is run G's, made
+with 0.5 mV rms assumed for the comparator in place of this block run.
+
+The comparator's noise and its effect are given in the following table (model,
+``signoff sim signoff/frowake.toml model --corner tt``, and the same at slow and fast,
+on commit 6eac039, repeated with equal figures by run X7 on commit c2b19e1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - Comparator integration window T (ns)
+     - 0.159
+     - 0.269
+     - 0.114
+   * - Comparator input noise density at 100 MHz, estimate (nV/rtHz)
+     - 12.8
+     - 13.3
+     - 12.8
+   * - Comparator input noise over T, estimate (mV rms)
+     - 0.64
+     - 0.53
+     - 0.73
+   * - Noise at the detector output, estimate (uV rms)
+     - 106
+     - 92
+     - 124
+   * - Word miss rate over 1e5 words at 20 mV peak, noise estimated
+     - 0
+     - 0
+     - 0
+
 The miss rate is run with the residual at 0.5 mV, the offset row's limit, of either
 sign, and the worse of the two is given. At 20 mV the fast corner leaves 0.78 mV
-(3.08 mV of signal less 1.80 mV of threshold and 0.50 mV of offset), or 7.5 times the
+(3.08 mV of signal less 1.80 mV of threshold and 0.50 mV of offset), or 6.3 times the
 noise estimate, between the signal and the slicing point, so no word of 1e5 is missed
 at any corner. The sweep X6 puts the
 1e-3 point between 18 and 19 mV at the fast corner. A word may hold no more than eight

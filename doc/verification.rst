@@ -374,3 +374,62 @@ The rate falls through the specification's 1e-3 between 18 and 19 mV. Below 18 m
 detector's settled output no longer clears the slicing point with the offset against
 it, and every word is lost. An earlier run of the same sweep (commit a1c87cb, frames of
 ten tail bits, other noise draws) gave 0.38 at 18 mV and 6e-5 at 19 mV.
+
+
+
+9. Host clock range
+-------------------
+
+Run X7 is ``make clock-range`` on commit c2b19e1, with JOBS=1. It runs the model bench
+at tt, slow and fast, then takes the model's decisions at each host clock from 1.70 to
+2.40 MHz in 5 kHz steps and feeds them to the RTL in the Icarus testbench, which runs
+at the same clock. At each clock and corner the logic bench's own words are sent at 20
+and at 300 mV peak, 4 words at each of 8 clock alignments and 32 at random onsets (seed
+7). Wherever all of these are received, the 168 valid words whose longest free run is
+13 bits or more are sent as well, each at the 8 alignments. A free run is the bits from
+one 0-to-1 change to the next, over which the recovery's phase count runs freely. A
+scan of the model alone at tt and slow, over every word with a free run of 12 bits or
+more and 400 others, found these to be the first to fail on both sides of 2 MHz. A
+clock passes when every word is strobed as sent and no strobe falls outside a frame.
+The figures are labelled model, because the decisions come from the model while the
+logic is the RTL. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Corner
+     - Random words (MHz)
+     - Random and long-run words (MHz)
+   * - tt
+     - 1.975 to 2.110
+     - 1.990 to 2.065
+   * - slow
+     - 1.975 to 2.105
+     - 1.990 to 2.055
+   * - fast
+     - 1.975 to 2.130
+     - 1.990 to 2.070
+   * - every corner
+     - 1.975 to 2.105
+     - 1.990 to 2.055
+
+Each edge is the last passing clock, and the first miss lies 5 kHz beyond it. All 1024
+runs were made, and in every frame the RTL strobed exactly the model's bits
+(model_mismatches = 0). With the long-run words the lower edge is set at 20 mV, where
+2 to 4 of the 1344 frames are missed at 1.985 MHz, and the upper edge at 300 mV, where
+the slow corner first misses one frame at 2.060 MHz. The random words alone reach
+further, because 64 frames hold few long runs, and near their upper edge single misses
+come and go over the next 20 kHz. At 1.8 MHz every word is lost at every corner and at
+both amplitudes.
+
+The recovery counts eight clocks a bit, so over a free run of n bits a clock of period
+T moves the strobe by n (8 T - 4 us). At 2 MHz the vote of phases 4 to 6 already samples
+2.8 to 4.3 us into a 4 us bit at 20 mV and 2.5 to 4.0 us at 300 mV (model, tt), so a
+later strobe soon reads the next bit. An earlier strobe reaches the stretched end of a
+preceding 300 mV 1, which is longest at the slow corner. The RTL is unchanged, so the
+range is stated in the datasheet as a requirement on the host's clock.
+
+The model bench runs of X7 gave the comparator noise estimates and word miss rates of
+the datasheet's section 5.1 exactly. The model runs took 8.5 minutes, one corner at a
+time with two processes each, and the sweep took 23 minutes on one process.

@@ -156,8 +156,9 @@ runs the model's block runs at each corner and prints the model's rows.
 OpenROAD flow and times it at the slow and fast Liberty corners.
 
 The sweeps that are too long for CI are make targets, and doc/verification.rst records
-their results: `crossings`, `midamp`, `phases`, `offset-corners`, `rxsearch` and
-`missrate` (`make sweeps` runs them all). `make plots` redraws the datasheet's curves
+their results: `crossings`, `midamp`, `phases`, `offset-corners`, `rxsearch`, `missrate`
+and `clock-range`, which finds the host clock range of the bit recovery from the model's
+decisions and the RTL (`make sweeps` runs them all). `make plots` redraws the datasheet's curves
 from the last sign-off run, `make flow` runs the flow alone, `make rules` prints the
 project's own measure of LU.b and the wide-metal spacing rules on the drawn bias cell,
 and `make layout-picture` redraws doc/fw_bias_layout.png.
