@@ -151,3 +151,11 @@ def test_a_run_that_cannot_be_made_is_reported(tmp_path):
     absent = tmp_path / "absent.json"
     for row in clockrange.run_point(image, absent, "tt", 2.0 * MHZ, tmp_path.resolve()):
         assert row["error"]
+
+
+def test_sweep_with_missing_parameters_fails(tmp_path):
+    out = tmp_path / "clock-range.csv"
+    status = clockrange.main(["--params", str(tmp_path / "absent.json"), "--out", str(out),
+                              "--low-hz", "1.99e6", "--high-hz", "2.01e6", "--step-hz", "10e3"])
+    assert status == 1
+    assert "no parameters" in out.read_text()

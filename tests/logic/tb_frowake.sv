@@ -64,7 +64,7 @@ module tb_frowake;
   // ----------------------------------------------------------------------------
 
   // +clock_period_ps sets another host clock for the stream test. The loop
-  // starts on clk_enable, which every group raises after the plusarg is read.
+  // starts on clk_enable, which the groups raise after the plusarg is read.
   real  period      = 500.0;
   real  half_period = 250.0;
   logic clk_enable  = 1'b0;
