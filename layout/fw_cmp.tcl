@@ -10,76 +10,16 @@
 # at the bottom).
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Drawing helpers and kit devices
 # ------------------------------------------------------------------------------
 
-# Coordinates are snapped to the 5 nm grid
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc draw_box {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-# A straight wire from one point to another, with square ends
-proc draw_wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    if {$x1 == $x2} {
-        draw_box $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
-    } else {
-        draw_box $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
-    }
-}
-
-# Vias from metal `from` up to metal `to`, with pads large enough for min area
-proc via_stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        set upper [expr {$level + 1}]
-        draw_box metal$level [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-        draw_box metal$upper [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-        draw_box via$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Tap sides, 1 um wide, with contacts and metal 1 along their middle
 proc tap_sides {kind sides} {
     foreach {a b c d} $sides {
-        draw_box $kind $a $b $c $d
-        draw_box metal1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-        draw_box ${kind}c [expr {$a + 0.3}] [expr {$b + 0.3}] [expr {$c - 0.3}] [expr {$d - 0.3}]
+        tap_bar $kind $a $b $c $d
     }
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-# ------------------------------------------------------------------------------
-# Kit devices
-# ------------------------------------------------------------------------------
-
-# Each generator runs once in a scratch cell, and its cell is then placed by
-# origin as often as needed. The helpers here must not reuse the name of a
-# Magic command (wire, port, ...), since the generators call those and then
-# leave out half of each device's contacts.
-proc make_device {type args} {
-    load fw_scratch
-    box 0 0 0 0
-    set before [cellname list children fw_scratch]
-    magic::gencell sg13g2::$type unit[llength $before] {*}$args
-    foreach child [cellname list children fw_scratch] {
-        if {[lsearch $before $child] < 0} {return $child}
-    }
-}
-
-proc place_cell {cell x y} {
-    getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
 # Generator vias are off, because the straps below place their own. Rows B

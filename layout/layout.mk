@@ -12,7 +12,7 @@ DRAWN        := fw_bias fw_bb fw_cmp
 layout: $(foreach cell,$(DRAWN),$(LAYOUT_BUILD)/$(cell).gds $(LAYOUT_BUILD)/$(cell).pex.spice)
 
 # Magic leaves EXTBlock out of rppd, so it is added to the GDS afterwards
-$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/extblock.py
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p $(LAYOUT_BUILD)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_BUILD)/$*.log 2>&1
 	test -s $@
