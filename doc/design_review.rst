@@ -13,7 +13,8 @@ requirements and the plan. A second review of the plan added cases S1 and S2,
 and a review of the first cut, by reading its netlists, decks and a CI run,
 added F1 to F5.
 Each finding is listed below with its failing case, its severity, the fix and
-the test or run that covers it. Run G is the sign-off run of the README.
+the test or run that covers it. Run G was the sign-off run of an earlier
+release, and run K is the CI run of the README.
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +68,10 @@ the test or run that covers it. Run G is the sign-off run of the README.
        when a bias output ends more than 30% from its corner value or the
        search ends on a rail code.
      - Measurement tests with a flat zero trace, a trace at 10% and the rail
-       codes. The planted fault dac_sink_diode (the dac sink's output
-       fingers on the diode's drain bus) must fail startup_bias. An open
-       reference gate stopped the run instead (doc/notes).
+       codes. The planted faults dac_sink_diode (the dac sink's output
+       fingers on the diode's drain bus) and reference_gate_open (the
+       reference mirror's gates on a net of their own) must fail
+       startup_bias at every corner.
    * - R5
      - Supply ripple at 1 GHz reaches Q2's Vbe through its collector-base
        capacitance and rectifies to +1% at 50 mV and +4% at 100 mV.
@@ -118,13 +120,17 @@ the test or run that covers it. Run G is the sign-off run of the README.
      - 23 of 40 offset samples, and rx300 at a crossing, stop with timestep too
        small at clock edges, so the offset row has no figure.
      - serious
-     - The comparator's clock inverter is drawn at L = 1 um and its reset
-       switches at L = 0.5 um, which slows clk_b from 75 ps to 1.3 ns. The
-       extracted fw_bias keeps the schematic's selft=0 on its npn13G2, and
-       its floating resistor bodies are folded onto their ends.
-     - offset_trimmed over 40 samples. Stops remain in about one clocked run
-       in twenty (offset samples 14 and 27 at tt), so the row stays pending,
-       and doc/verification.rst counts every stop met.
+     - The cause was the host clock's PULSE source, which lost the breakpoint
+       at the end of about one rising edge in five, so one long step spanned
+       the edge and Newton diverged to a NaN that ngspice-45 cannot leave.
+       The host clock is a repeating PWL with a corner at the start, middle
+       and end of each edge, and the clocked benches run with gear. The
+       slower comparator edges, selft=0 on the extracted npn13G2 and the
+       folded resistor bodies are kept.
+     - offset_trimmed over 40 samples at tt with the slicer extracted, and
+       every clocked row of run K. doc/verification.rst (section 7) counts
+       the stops of run K and of X8 to X10. One stop remains (X8, slow
+       sample 15, in a latch decision), listed as a 'tool:' item.
    * - F2
      - rx20 ended at 128.7 us only to miss such a stop.
      - moderate

@@ -9,10 +9,13 @@ Frowake verification record
 -------
 
 The sweeps below are too long for CI, so each is a make target that was run once
-on this machine, one thread per ngspice run. Every run simulates fw_det, fw_bb,
+on this machine, one thread per ngspice run. Runs X1 to X6 simulate fw_det, fw_bb,
 fw_cmp and the standard cells as schematics with estimated wire loads, and fw_bias
-as extracted from its layout (the netlist of frowake.pex). Figures are labelled
-schematic in that sense. The runs are listed in the following table.
+as extracted from its layout (the netlist of frowake.pex), with the host clock of
+ngspice's PULSE source and the trapezoidal method. Runs X8 to X10 simulate fw_bias,
+fw_bb and fw_cmp as extracted from their layouts, with fw_det and the standard cells as
+schematics, the PWL host clock and gear integration (section 7). Figures are labelled
+in that sense. The runs are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +52,26 @@ schematic in that sense. The runs are listed in the following table.
      - 63f0afa
      - the model bench at fast, then the model's word miss rate from 15 to
        30 mV, 1e5 words a point
+   * - X7
+     - clock-range
+     - c2b19e1
+     - the model bench at tt, slow and fast, then the logic testbench over the
+       host clock from 1.70 to 2.40 MHz (section 9)
+   * - X8
+     - offset-corners
+     - 6e4635c
+     - offset at slow and fast, 40 samples each, slicer extracted
+   * - X9
+     - rxsearch
+     - 6e4635c
+     - 300 mV carrier through the offset search, then the 20 mV pattern, at
+       tt, slow and fast, slicer extracted
+   * - X10
+     - crossings
+     - 6e4635c
+     - det, sens, startup and offset (2 samples) at five crossings, rx20 and
+       rx300 at the two passives-against-transistors crossings, slicer
+       extracted
 
 2. Corner crossings
 -------------------
@@ -183,8 +206,10 @@ sweep that finding R1 asked for.
 5. Offset at slow and fast
 --------------------------
 
-Run X4 ran the offset bench over 40 mismatch samples at slow and at fast. The results
-are given in the following table (schematic).
+Run X8 ran the offset bench over 40 mismatch samples at slow and at fast, with fw_bias,
+fw_bb and fw_cmp extracted from their layouts. The bench then had a coarse ramp of
+0.21 mV a decision, fine ramps of 0.1 mV a decision and a threshold ramp of 0.2 mV a
+decision. The results are given in the following table (extracted slicer and bias).
 
 .. list-table::
    :header-rows: 1
@@ -194,38 +219,42 @@ are given in the following table (schematic).
      - slow
      - fast
    * - Samples finished, stopped
-     - 36; 9, 11, 27 and 30 stopped
-     - 37; 12, 24 and 30 stopped
+     - 39; 15 stopped
+     - 40
    * - Offset after calibration (mV, limit 0.5)
-     - -0.27 to +0.21, mean -0.018
-     - -0.21 to +0.15, mean -0.005
+     - -0.20 to +0.25, mean +0.014
+     - -0.30 to +0.20, mean -0.025
    * - Offset before calibration, sigma (mV)
-     - 0.61
-     - 0.97
+     - 0.81
+     - 1.14
    * - Slicing threshold (mV)
-     - 1.80 to 2.28
-     - 1.64 to 2.04
+     - 1.85 to 2.35
+     - 1.65 to 2.15
+   * - Trim codes
+     - 29 to 37
+     - 27 to 38
 
-Every sample that finished is within the limit, and the stops are those of section 7.
-The post of slow sample 40 first failed, because two time points of its record lay
-closer than the printed digits, so its time column repeated a value. The reader now
-keeps the later of two such samples, and the same record, read again, gives 0.27 mV.
-The trim codes, by sample number, are listed below.
+Every sample that finished is within the limit. Sample 15 at slow stopped in a latch
+decision, which section 7 traces. The trim codes, by sample number, are listed below.
 
-- slow: 1:33 2:34 3:34 4:34 5:35 6:34 7:33 8:34 10:34 12:34 13:33 14:34 15:35 16:33
-  17:30 18:34 19:33 20:32 21:33 22:32 23:33 24:33 25:32 26:33 28:31 29:33 31:31 32:34
-  33:31 34:33 35:34 36:35 37:34 38:35 39:34 40:35
-- fast: 1:34 2:34 3:32 4:34 5:34 6:34 7:32 8:33 9:41 10:34 11:32 13:35 14:35 15:36 16:32
-  17:30 18:33 19:32 20:31 21:33 22:31 23:34 25:32 26:31 27:34 28:33 29:31 31:30 32:36
-  33:29 34:33 35:33 36:37 37:34 38:36 39:33 40:38
+- slow: 1:33 2:34 3:34 4:34 5:33 6:32 7:36 8:36 9:33 10:34 11:34 12:34 13:35 14:32
+  16:31 17:30 18:32 19:34 20:29 21:33 22:33 23:35 24:31 25:34 26:34 27:30 28:35 29:37
+  30:33 31:34 32:34 33:33 34:35 35:33 36:32 37:31 38:31 39:33 40:34
+- fast: 1:36 2:33 3:36 4:34 5:33 6:33 7:38 8:37 9:32 10:34 11:35 12:36 13:35 14:33 15:31
+  16:32 17:29 18:30 19:31 20:27 21:32 22:35 23:37 24:29 25:33 26:33 27:30 28:36 29:38
+  30:35 31:31 32:34 33:31 34:35 35:33 36:28 37:30 38:28 39:32 40:34
+
+Run X4 had run the same bench on the schematic slicer with the PULSE clock (commit
+9a149ac). 36 samples finished at slow and 37 at fast, within -0.27 to +0.21 mV, with
+a sigma before calibration of 0.61 and 0.97 mV.
 
 6. Carrier during the offset search
 -----------------------------------
 
-Run X5 is the rxsearch deck: the rx20 receiver with a 300 mV carrier on rf_in from 40 to
+Run X9 is the rxsearch deck: the rx20 receiver with a 300 mV carrier on rf_in from 40 to
 78 us, which covers the whole offset search, followed by the 20 mV pattern. rf_in
 stays isolated from the detector until cal_done, so the search must not null the
-carrier. The results are listed in the following table (schematic).
+carrier. The results are listed in the following table (extracted slicer and bias).
 
 .. list-table::
    :header-rows: 1
@@ -240,105 +269,103 @@ carrier. The results are listed in the following table (schematic).
      - 78.0
      - 78.0
    * - Carrier at Qd's base in the pattern (mV)
-     - 19.99
-     - 20.00
-     - 19.97
+     - 19.93
+     - 19.93
+     - 19.90
    * - Bit errors, decoded bits
      - 0, 10110010
      - 0, 10110010
      - 0, 10110010
 
-Each run took 316k points and 46 CPU-minutes or less, while other runs shared the
-machine. The search carrier already starts only 5 us before the search and ends with
-it, so no shorter deck was made.
+Each run took about 463k points and 28 CPU-minutes while the offset and crossing sweeps
+shared the machine. Run X5 (commit 9a149ac, schematic slicer, PULSE clock and
+trapezoidal method) gave the same decisions with 316k points a run. The search carrier
+already starts only 5 us before the search and ends with it, so no shorter deck was
+made.
 
 7. Solver stops at clock edges
 ------------------------------
 
-Clocked runs of the whole receiver still stop now and then with "timestep too small"
-at the very start of a clock edge, and ngspice then names an npn13G2 of fw_bias (Q1 or
-a Q2 unit). After a normal step onto the edge's breakpoint, the first step past it
-never converges, and the step is cut by a factor of 8 down to 6e-20 s. The stops repeat
-exactly when a run is repeated. The runs below were counted, all with the extracted
-fw_bias and reltol = 1e-4.
+Clocked runs of the whole receiver used to stop now and then with "timestep too small"
+at a clock edge, and ngspice then named an npn13G2 of fw_bias. A debug build of
+ngspice-45 traced the stops on copies of the run folders (the note on the host clock's
+PULSE source in doc/notes/ gives the trace). The PULSE source of the host clock lost
+the breakpoint at the end of about one rising edge in five, so one 5 ns step spanned
+the edge while the clock buffer, the comparator and its SR latch switched, and Newton
+diverged until a PSP103 node returned NaN. ngspice-45 retries every smaller step from
+that NaN state, so such a run cannot recover. The npn13G2 in the message is a stale
+pointer, and fw_bias is a bystander. The earlier counts of this section, and the
+changes that only moved a stop (supply decoupling, trtol, parasitics, ideal resistors,
+itl4 and the clock inverter's speed), are in the project's history.
+
+The host clock is now a repeating PWL with corners at the start, the middle and the end
+of each edge, and the clocked benches run with method=gear and reltol=1e-4. Every
+corner of a PWL is a breakpoint, and the corner at half the supply makes the solver
+restart with a short step where the buffers switch. Gear is kept because the
+trapezoidal method let a 186 ps step land in the SR latch's decision in the copy with
+the planted fault dac_sink_diode, and Newton swung between the two latch states there.
+No tolerance or limit was changed.
+
+The runs are counted in the following table. Runs A1 to A3 are scratch runs of one
+bench each, made while the slicer was being drawn (commits f83b02a to 7773950), with
+the extracted fw_bias.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 14 14 26
 
    * - Runs
-     - trtol
      - Finished
      - Stopped
-   * - offset, tt, 40 samples (run B)
+     - Stop
+   * - A1: offset, tt, samples 1 to 8, PWL clock with corners at the edge's ends only,
+       gear
      - 7
-     - 38
-     - 2 (samples 14, 27)
-   * - offset, tt, 40 samples, source impedance of 70 kOhm (run G)
-     - 7
-     - 39
-     - 1 (sample 14)
-   * - offset, tt, samples 1 to 16 (run C, see below)
      - 1
-     - 16
+     - sample 1 at 15.5006 us
+   * - A2: offset, tt, 40 samples, corner at half the supply added, gear
+     - 40
      - 0
-   * - offset, slow and fast, 40 samples each (X4)
-     - 7
-     - 73
-     - 7 (slow 9, 11, 27, 30; fast 12, 24, 30)
-   * - offset at the five crossings, 2 samples each (X1)
-     - 7
-     - 9
-     - 1 (ff_wcs sample 1)
-   * - startup at tt, slow and fast (run B), and at the crossings (X1)
-     - 7
-     - 18
-     - 0
-   * - startup at tt, slow and fast (run C)
-     - 1
-     - 2
-     - 1 (slow, 76.5 us)
-   * - startup in the copy with the planted fault dac_sink_diode (run B, run G)
-     - 7
+     -
+   * - A3: rx20 at tt; startup of the copy with the open reference gate at tt, slow and
+       fast
      - 4
-     - 2 (slow, 81.5 us, in both)
-   * - rx20 and rx300 at tt, slow and fast (two sign-off runs), crossings (X1),
-       mid amplitudes (X3) and phases (X2)
-     - 7
-     - 27
      - 0
+     -
+   * - X8: offset, slow and fast, 40 samples each
+     - 79
+     - 1
+     - slow sample 15 at 90.0042 us
+   * - X9: rxsearch at tt, slow and fast
+     - 3
+     - 0
+     -
+   * - X10: crossings, det, sens, startup, offset and rx
+     - @X10_FINISHED@
+     - @X10_STOPPED@
+     - @X10_STOP@
+   * - Run K (CI): rx20, rx300, startup and psr at tt, slow and fast, offset at tt
+       (40 samples), the model's clocked comparator run at each corner, and the faults
+       at every corner
+     - @K_FINISHED@
+     - @K_STOPPED@
+     - @K_STOP@
 
-Run C is the offset and startup decks of commit 8bbb3f4, which differ from this
-release's only in trtol, in scratch sign-off runs. Its offset run was ended
-after 16 samples to free the machine, and sample 14, which stops at trtol = 7, was
-among those that finished. The first cut, with a minimum-length
-clock inverter and reset switches in fw_cmp and the schematic fw_bias, stopped in 23
-of 40 offset samples at tt. Slowing those edges let all 40 finish (trtol = 1, schematic
-fw_bias), and the extracted fw_bias then stopped far more often until Magic's netlist
-got the schematic's selft=0 back (the notes in doc/notes/ give both). Copies of single
-stopped runs were changed one thing at a time, and many changes let the copy pass the
-edge where it had stopped: an ideal supply, twice the on-chip decoupling, the
-comparator removed, the schematic fw_bias, the parasitic capacitors removed, ideal
-resistors in place of rppd, or the other trtol. itl4 = 40 did not, and a host clock
-with a breakpoint every 0.2 ns along its edges passed one stopped run and not another.
-Because so many unrelated changes move a stop to another edge or another run, no
-single change was shown to remove them, and none of these was adopted for that
-purpose.
+The stop of A1 came 0.6 ns into a rising edge. The last accepted steps after the
+edge's breakpoint were 200 and 400 ps, and the next step of about 800 ps spanned the
+switching of the kit's clock buffer, whose input crosses half the supply 1 ns into the
+edge. The same copy ran to the end with the trapezoidal method, with backward Euler
+(at 3.7 times the points), and with the corner at half the supply, which every bench
+now has.
 
-Run G is the sign-off run of commit 35a31ea, whose offset deck gives the detector's
-output impedance 70 kOhm of filter resistance in place of 159 kOhm (the note on the
-detector's filter resistor). Sample 27 finished there and sample 14 stopped at the same
-edge as before, which is one more case of a stop moved by an unrelated change.
-
-The model bench first took its residual offset from the offset deck run without
-mismatch, and that run stopped at slow. The model now takes it from a static repeat of
-the search, which has no clock (doc/notes).
-
-The stops make two items fail, and both stay in signoff/pending with their reasons:
-offset_trimmed, which has no figure for sample 14, and the planted fault
-dac_sink_diode, whose run at slow stops before it can fail.
-
-
+The stop of X8 came 4.2 ns after a rising edge at 90 us, during the fine ramp, where
+the input of the extracted StrongARM is within a fraction of a millivolt of its flip
+point. The latch was resolving slowly (set 0.52 V and falling, rst 0.59 V and rising),
+the steps had grown to 118 and 236 ps, and the next step landed in the regeneration.
+Nothing in the bench or the circuit is at fault there, since a comparator that meets a
+balanced input must resolve slowly. The stop is the NaN retry of ngspice-45 and stays
+in signoff/pending as a 'tool:' row. Its run folder is
+build/sweeps/offset-corners/spec/offset/slow_sample_15.
 
 8. Word miss rate against amplitude
 -----------------------------------

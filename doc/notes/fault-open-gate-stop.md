@@ -6,4 +6,4 @@ The second try took the reference mirror's gate strap to the vdd bus instead of 
 
 The planted fault now starves one output instead of the whole cell: the output fingers of the dac sink mirror are strapped to the diode's drain bus instead of the ib_dac bus, in the schematic and in the layout alike, so ib_dac carries no current while the peaking source runs at its normal current. An open reference gate, finding R4's own case, therefore stays unplanted.
 
-A later trace of the other clocked stops found that the npn13G2 named in such messages is a stale pointer, and that those stops came from clock edges without a breakpoint at their end (the note "Benches: the host clock's PULSE source losing the breakpoint at the end of an edge"). Whether the open gate's stop has that cause too is settled by running it again with the PWL clock and gear integration.
+A later trace of the other clocked stops found that the npn13G2 named in such messages is a stale pointer, and that those stops came from clock edges without a breakpoint at their end (the note "Benches: the host clock's PULSE source losing the breakpoint at the end of an edge"). With the PWL clock and gear integration, the copy with the reference mirror's gates on a net of their own ran to the end at tt, slow and fast and failed startup_bias at each (bias_settle_us = 999, listening current 0.27 to 0.59 uA), so it is planted as the fault reference_gate_open beside dac_sink_diode.
