@@ -605,36 +605,71 @@ strobed zeros.
 6. Layout
 ---------
 
-fw_bias, the PCS-ED with its output mirrors, is drawn by a Magic script and simulated
-from its extracted netlist in every bench. Q1 is the centre unit of a 3 x 3 array of
-the kit's npn13G2 cells with the eight Q2 units around it. R1 and R2 alternate over 25
-equal rppd segments with a dummy at each end, so both share one centroid. The mirrors
-are common-centroid rows, and substrate and well rings, MIM capacitors and labelled
-Metal3 ports complete the cell of 299.75 x 111.2 um (33,332 um2). The other blocks are
-schematics with estimated wire loads.
+fw_bias, fw_bb and fw_cmp are drawn by one Magic script each and simulated from their
+extracted netlists in every bench. fw_det and the kit's standard cells are schematics.
+
+In fw_bias, the PCS-ED with its output mirrors, Q1 is the centre unit of a 3 x 3 array
+of the kit's npn13G2 cells with the eight Q2 units around it. R1 and R2 alternate over
+25 equal rppd segments with a dummy at each end, so both share one centroid. The
+mirrors are common-centroid rows. The cell measures 299.75 x 111.2 um.
+
+In fw_bb, the input pair is interleaved ABBA with dummies, and the two loads are
+interleaved segments of 35.4 um with a dummy at each end and their MIM capacitors side
+by side. The DAC reference, the binary cells and the centring and threshold cells are
+1 um fingers of one array that is point-symmetric about its centre, with dummies at the
+row ends. The centring and threshold cells, whose fingers are 20 um long, form the
+array's centre row. Each steering pair sits next to its cell's trunk. The cell measures
+310.06 x 144.56 um.
+
+fw_cmp is mirror-symmetric about its axis, with the input pair, the regeneration pairs,
+the reset switches, the buffers and the SR latch as mirror images. The clock inverter
+sits at the row ends, and clk_b runs round the cell edges away from dp and dn. The cell
+measures 34.06 x 24.36 um. Every block has substrate and well ties, guard rings and
+labelled Metal3 ports.
 
 .. figure:: fw_bias_layout.png
 
    fw_bias layout, drawn from the built GDS by ``frowake.layout_png``.
 
-The checks of the drawn cell are given in the following table, from ``signoff run
-signoff/fw_bias.toml`` (run G) and ``make rules`` on commit 750badd, whose layout is
-unchanged since.
+.. figure:: fw_bb_layout.png
+
+   fw_bb layout.
+
+.. figure:: fw_cmp_layout.png
+
+   fw_cmp layout.
+
+The checks of the drawn blocks are given in the following table, from the
+configurations of run K and ``make rules``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 34 22 22 22
 
    * - Check
-     - Result
-   * - DRC, the kit's KLayout deck
-     - 0 errors (antenna and density rules not run)
+     - fw_bias
+     - fw_bb
+     - fw_cmp
+   * - DRC, the kit's KLayout deck (antenna and density rules not run)
+     - 0 errors
+     - 0 errors
+     - 0 errors
    * - LVS, Magic and Netgen
      - match
-   * - LU.b, own script (N+ areas, ties, worst distance to a tie)
-     - 15, 10, 3.10 um (limit 20 um)
+     - match
+     - match
+   * - LU.b, own script (N+ areas, ties, worst distance to a tie, limit 20 um)
+     - 15, 10, 3.10 um
+     - no N+ outside a well, 2 ties
+     - 9, 1, 3.60 um
    * - Wide-metal spacing, own script (wide lines, violations, worst margin)
      - 334, 0, 0.26 um
+     - 633, 0, 0.26 um
+     - 108, 0, 0.12 um
+   * - The block's own row at tt, slow and fast (extracted, run K)
+     - supply sensitivity @ROW_BIAS@ (limit 0.3)
+     - gain @ROW_BB@ (limits 6.5 to 11.2)
+     - decision time at 1 mV @ROW_CMP@ ns (limit 5)
 
 7. Open items
 -------------
@@ -648,16 +683,12 @@ reasons in the project's pending list, which every CI run prints.
 
    * - Item
      - State
-   * - Offset after calibration
-     - Sample 14 at tt stops with "timestep too small" at a clock edge, naming a Q2
-       unit of fw_bias, so the row has no figure for it. The 39 that finish lie at
-       -0.30 to +0.24 mV.
-   * - Planted fault dac_sink_diode
-     - Caught at tt and fast, but its startup run at slow stops with "timestep too
-       small", which the fault check counts as no catch.
-   * - Open reference mirror gate
-     - Not planted, because its startup run stops with "timestep too small" instead of
-       failing the bias settling row.
+   * - Offset sample 15 at slow, sweep X8
+     - Stops with "timestep too small" 4.2 ns after a rising clock edge, while the
+       comparator resolves a near-balanced input on the fine ramp. ngspice-45 cannot
+       leave the NaN state that the diverged Newton step leaves, and nothing in the
+       bench or the circuit was found at fault. The 79 other samples at slow and fast
+       lie within 0.30 mV.
    * - Heavy MSB
      - With an MSB 30% heavier than nominal the binary search cannot reach offsets of
        32.1 to 41.6 codes. The logic bench prints it and no row judges it.

@@ -76,15 +76,14 @@ in that sense. The runs are listed in the following table.
 2. Corner crossings
 -------------------
 
-Run X1 took each block's shortest bench to the crossings that the specification's
+Run X10 took each block's shortest bench to the crossings that the specification's
 ranges allow. slow is the sign-off corner itself (ss, 1.08 V, -10 C, wcs passives).
 ss_low_hot is ss at 1.08 V and 70 C, and ff_low_hot is ff at 1.08 V and 70 C with bcs
 passives. ss_bcs is slow with bcs passives, and ff_wcs is fast (1.32 V, 70 C) with wcs
 passives. The bipolars follow the MOS process in the last two. Every bench ran two
 mismatch samples, and sens and startup a nominal run as well. The table gives the
-nominal figure where there is one and the first sample's otherwise (the two samples
-of det agree within 0.01 mV at 20 mV, 0.5 mV at 300 mV and 0.02 us). The offset deck then had fine ramps of
-+/-0.7 mV in 14 us. The results are listed in the following table.
+nominal figure where there is one and the range of the two samples otherwise. The
+results are listed in the following table (fw_bias, fw_bb and fw_cmp extracted).
 
 .. list-table::
    :header-rows: 1
@@ -102,18 +101,24 @@ of det agree within 0.01 mV at 20 mV, 0.5 mV at 300 mV and 0.02 us). The offset 
      - 0.081
      - 0.125
      - 0.073
+   * - sens: largest S of 2 samples
+     - 0.125
+     - 0.097
+     - 0.095
+     - 0.148
+     - 0.085
    * - offset: residual, 2 samples (mV, limit 0.5)
-     - 0.025, 0.200
-     - 0.050, 0.225
-     - 0.150, 0.175
-     - 0.000, 0.100
-     - 0.100; sample 1 stopped
+     - 0.1, 0.2
+     - 0.1, 0.2
+     - 0.05, 0.1
+     - 0.15, 0.2
+     - 0.0, 0.1
    * - offset: slicing threshold (mV)
-     - 2.03
-     - 1.98, 2.08
-     - 1.78
-     - 1.63, 1.73
-     - 1.73
+     - 1.95 to 2.05
+     - 1.95 to 2.05
+     - 1.65 to 1.75
+     - 1.55 to 1.65
+     - 2.05 to 2.15
    * - startup: bias settled, calibration done (us)
      - 11, 78
      - 11, 78
@@ -127,46 +132,38 @@ of det agree within 0.01 mV at 20 mV, 0.5 mV at 300 mV and 0.02 us). The offset 
      - 12.9
      - 14.3
    * - det: det - ref at 20 mV (mV)
-     - 4.01
-     - 3.08
-     - 3.06
-     - 3.95
+     - 4.00 to 4.01
+     - 3.08 to 3.09
+     - 3.05 to 3.06
+     - 3.94 to 3.95
      - 3.10
    * - det: det - ref at 300 mV (mV)
-     - 244.2
-     - 232.4
-     - 230.5
-     - 242.7
-     - 232.0
+     - 244.1 to 244.5
+     - 232.4 to 232.6
+     - 230.3 to 230.4
+     - 242.6 to 242.9
+     - 231.8 to 231.9
    * - det: fall below 1 mV after 300 mV stops (us)
-     - 1.25
-     - 1.13
-     - 0.77
-     - 0.87
-     - 1.09
+     - 1.14 to 1.15
+     - 1.02 to 1.04
+     - 0.68 to 0.69
+     - 0.80
+     - 0.97 to 0.99
    * - rx20 and rx300: bit errors
      -
      -
      -
-     - 0, 0
-     - 0, 0
+     - @RX_SS_BCS@
+     - @RX_FF_WCS@
 
-Every block kept working at every crossing, with two findings:
-
-- At ff_wcs, offset sample 1 stopped with "timestep too small" at 26.0 us, on a rising
-  clock edge, naming a Q2 unit of fw_bias (section 7). Sample 2 finished.
-- The detector's discharge after a 300 mV burst takes 1.25 us at slow and 1.09 to
-  1.13 us at the hot ss and ff_wcs crossings, against the 1.0 us that the plan set for
-  the slow corner (finding R1). It is 0.99 us at tt. The 300 mV pattern still decodes
-  with no error at every sign-off corner and crossing, and over the 8 clock phases of
-  section 4, because the bit recovery times bits from 0-to-1 changes only.
-
-The startup posts at ss_low_hot and ff_low_hot first failed for want of expected bias
-values at those corners. The same runs were read again by the fixed post, which found
-every bias output within 30% of its expected value, settling at 11 us and calibration
-done at 78 us (ss_low_hot nominal and two samples, ff_low_hot nominal). The trim codes of the startup bench
-with mismatch (17 to 26 over the 10 sampled runs, against 33 to 35 in the offset
-bench) include the detector pair's offset, which the search nulls with the rest.
+Every block kept working at every crossing. The detector's discharge after a 300 mV
+burst takes 1.15 us at slow and up to 1.04 us at ss_low_hot, against the 1.0 us that
+the plan set for the slow corner (finding R1). The 300 mV pattern still decodes with no
+error at every sign-off corner and crossing, and over the 8 clock phases of section 4,
+because the bit recovery times bits from 0-to-1 changes only. The trim codes of the
+startup bench with mismatch (25 to 41 over the 10 sampled runs) include the detector
+pair's offset, which the search nulls with the rest. Run X1 (commit 57bdf2e, schematic
+slicer, PULSE clock) gave the same picture, with offset sample 1 at ff_wcs stopped.
 
 3. Decoding at mid amplitudes
 -----------------------------

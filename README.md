@@ -31,8 +31,9 @@ standard cells that buffer every digital net to and from the logic. It places fw
 and `fw_core`, which holds fw_det and `fw_slicer` (baseband, comparator, decoupling and
 buffers). The benches place the same levels, so that one wiring serves them all: the
 startup bench puts ammeters between fw_bias and fw_core, and the offset bench drives
-fw_slicer from sources with the detector's output impedance. fw_bias is drawn in Magic
-(section 7), and every bench simulates its extracted netlist. The input switch
+fw_slicer from sources with the detector's output impedance. fw_bias, fw_bb and fw_cmp
+are drawn in Magic (section 7), and every bench simulates their extracted netlists. The
+input switch
 isolates rf_in from the detector until cal_done, so that a carrier present during the
 offset search is not trimmed out as offset.
 
@@ -142,8 +143,9 @@ make rx20
 ```
 
 The tests build everything, run `signoff run` whole on each configuration in `signoff/`
-(`frowake.toml` for the whole receiver, `fw_bias.toml` for the drawn bias cell), print
-the open items, run pytest and print the CPU time of every bench:
+(`frowake.toml` for the whole receiver, and `fw_bias.toml`, `fw_bb.toml` and
+`fw_cmp.toml` for the drawn blocks), print the open items, run pytest and print the CPU
+time of every bench:
 
 ```
 sh .ci/run
@@ -160,8 +162,8 @@ their results: `crossings`, `midamp`, `phases`, `offset-corners`, `rxsearch`, `m
 and `clock-range`, which finds the host clock range of the bit recovery from the model's
 decisions and the RTL (`make sweeps` runs them all). `make plots` redraws the datasheet's curves
 from the last sign-off run, `make flow` runs the flow alone, `make rules` prints the
-project's own measure of LU.b and the wide-metal spacing rules on the drawn bias cell,
-and `make layout-picture` redraws doc/fw_bias_layout.png.
+project's own measure of LU.b and the wide-metal spacing rules on the drawn blocks, and
+`make layout-picture` redraws their pictures in doc/.
 
 ## 6. CPU time
 
@@ -195,50 +197,86 @@ against the budget.
 
 ## 7. Layout
 
-fw_bias, the PCS-ED with its output mirrors, is drawn by one Magic script,
-`layout/fw_bias.tcl`, and `make layout` writes its GDS and extracted netlist under
-build/layout. Q1 is the centre unit of a 3 x 3 array of the kit's npn13G2 cells with the
+fw_bias, fw_bb and fw_cmp are each drawn by one Magic script (`layout/fw_bias.tcl`,
+`layout/fw_bb.tcl` and `layout/fw_cmp.tcl`, with the drawing helpers they share in
+`layout/draw.tcl`), and `make layout` writes their GDS and extracted netlists under
+build/layout. fw_det and the kit's standard cells stay schematics.
+
+In fw_bias, Q1 is the centre unit of a 3 x 3 array of the kit's npn13G2 cells with the
 eight Q2 units around it. R1 and R2 alternate over 25 equal rppd segments with a dummy
 at each end, so that both share one centroid. The reference, input and dac copies form
 one common-centroid row around the dac finger, and the output mirror is two rows of
-2 um fingers in which every output has its centroid on the diode's. The MIM
-capacitors of the schematic, substrate and well rings and labelled ports on Metal3
-complete the cell, which measures 299.75 x 111.2 um (33,332 um2).
+2 um fingers in which every output has its centroid on the diode's. The cell measures
+299.75 x 111.2 um.
+
+In fw_bb, the input pair is interleaved ABBA over its 16 fingers with a dummy at each
+end, and each load is eight rppd segments of 35.4 um interleaved with the other's, with
+a dummy segment at each end and the two MIM capacitors side by side. The DAC reference,
+the binary cells and the centring and threshold cells are 1 um fingers of one array in
+which every finger has its mate at the point reflection through the centre. The
+centring and threshold cells have 20 um fingers, so they form a row of their own
+through the centre. Each steering pair sits at the foot of its cell's trunk. The cell
+measures 310.06 x 144.56 um.
+
+fw_cmp is mirror-symmetric about its axis. The input pair, the regeneration pairs, the
+reset switches, the output buffers and the SR latch are mirror images, and each
+cross-coupled pair crosses at the axis in two mirrored halves. The input pair is mirrored
+(inp on the left, inn on the right), because a common-centroid or interdigitated order
+forced crossings that left dp and dn unequal in the extraction. The clock inverter sits
+at the row ends and clk_b runs round the cell edges, away from dp and dn. The cell
+measures 34.06 x 24.36 um. Every block has substrate and well ties, guard rings and its
+ports labelled on Metal3 in the top cell.
 
 ![fw_bias layout](doc/fw_bias_layout.png)
 
-The picture is drawn from the built GDS by `frowake.layout_png` (`make layout-picture`).
-The results of the drawn cell are given in the following table, from `signoff run
-signoff/fw_bias.toml` and `make rules` on commit 750badd.
+![fw_bb layout](doc/fw_bb_layout.png)
 
-| Check | Result |
-|---|---|
-| DRC, the kit's KLayout deck | 0 errors (antenna and density rules not run) |
-| LVS, Magic and Netgen | match |
-| LU.b, own script: N+ areas, ties, worst distance to a tie | 15, 10, 3.10 um (limit 20 um) |
-| Wide-metal spacing, own script: wide lines, violations, worst margin | 334, 0, 0.26 um |
-| Supply sensitivity with the extracted cell, tt, slow, fast (extracted) | 0.095, 0.107, 0.081 (limit 0.3) |
-| Planted fault gate_bar_short (gate bar one finger short) | caught by LVS |
+![fw_cmp layout](doc/fw_cmp_layout.png)
 
-Magic's netlist drops the schematic's selft=0 on the npn13G2 and gives every rppd body a
-net that only capacitors reach. `frowake.pex` puts selft=0 back and folds each body's
-capacitance onto the ends of its segment, and the sign-off configurations simulate that
-netlist (595.7 fF of the 600.1 fF that Magic extracts). The reasons are in the note on
-the extracted netlist in doc/notes/. The run folders of the psr bench hold fw_bias in
-this form (for example `spec/psr/fast_ripple_hz_1000000.0_ripple_mv_50/cells.spice`,
-with its 122 devices and 191 folded capacitors), so the psr and sens rows are figures of
-the extracted cell.
+The pictures are drawn from the built GDS by `frowake.layout_png` (`make
+layout-picture`). The checks of the drawn blocks are given in the following table, from
+the configurations of run K and `make rules` on commit @RULES_COMMIT@.
+
+| Check | fw_bias | fw_bb | fw_cmp |
+|---|---|---|---|
+| DRC, the kit's KLayout deck (antenna and density rules not run) | 0 errors | 0 errors | 0 errors |
+| LVS, Magic and Netgen | match | match | match |
+| LU.b, own script: N+ areas, ties, worst distance to a tie (limit 20 um) | 15, 10, 3.10 um | 0, 2, no N+ outside a well | 9, 1, 3.60 um |
+| Wide-metal spacing, own script: wide lines, violations, worst margin | 334, 0, 0.26 um | 633, 0, 0.26 um | 108, 0, 0.12 um |
+| The block's own row at tt, slow, fast (extracted, run K) | supply sensitivity @ROW_BIAS@ (limit 0.3) | differential gain @ROW_BB@ (limits 6.5 to 11.2) | decision time at 1 mV @ROW_CMP@ ns (limit 5) |
+| Planted layout fault | gate_bar_short, caught by LVS | | |
+
+The gain row holds the baseband's tail at a fixed 4 uA, so it spreads with temperature
+more than in the receiver, where the tail follows the PCS-ED, and its limits lie about
+5% outside the schematic's corner figures. The decision-time row judges only a run in
+which every decision at 1 mV of either sign is right.
+
+Magic's netlist drops the schematic's selft=0 on the npn13G2, gives every rppd body a
+net that only capacitors reach, and gives every drawn finger and dummy an instance of
+its own (178 MOS instances in fw_bb against the schematic's 27). `frowake.pex` puts
+selft=0 back, folds each body's capacitance onto the ends of its segment, merges
+parallel fingers into one device with their count as ng and their widths, areas and
+perimeters summed, and drops the dummies whose terminals are all on one net. The kit's
+mismatch scales with the total gate area, so one draw for the merged device has the
+spread of the mean of its fingers. The sign-off configurations simulate that netlist,
+which keeps 595.7 fF of the 600.1 fF that Magic extracts from fw_bias, 1503.7 of
+1517.7 fF from fw_bb and all 41.7 fF from fw_cmp. The notes on the extracted netlist
+and on the parallel fingers in doc/notes/ give the reasons. The run folders of run K
+hold the blocks in this form. For example, `spec/offset/tt_sample_1/cells.spice` of the
+offset bench holds fw_bias, fw_bb and fw_cmp as written by `frowake.pex` (@CELLS_NOTE@),
+so the offset, decode and model rows are figures of the extracted slicer and bias.
 
 ## 8. Open items
 
 Everything of the specification that is not met yet, or is left out of a check, is
-listed with its reason in `signoff/pending`, which the tests print. Two items there
-come from solver stops rather than from the circuit: offset sample 14 at tt, and the
-startup run at slow in the copy with the planted dac sink fault, stop with "timestep
-too small" at a clock edge. doc/verification.rst (section 7) counts every stop met and
-what was tried. An open reference mirror gate, the case of finding R4, stops its run
-in the same way and is not planted. The heavy-MSB case of the search stays a listed
-miss, and the flow's global density rules, which judge a whole chip with its fill, are
-printed apart from the flow's violations. The design review's findings and the tests
+listed with its reason in `signoff/pending`, which the tests print. One item there comes
+from the simulator rather than from the circuit: offset sample 15 at slow in the sweep
+X8 stops with "timestep too small" while the comparator resolves a near-balanced input,
+because ngspice-45 cannot leave the NaN state that a diverged Newton step leaves behind.
+It is a 'tool:' item, and doc/verification.rst (section 7) traces it and counts every
+stop met. The heavy-MSB case of the search stays a listed miss, and the flow's global
+density rules, which judge a whole chip with its fill, are printed apart from the flow's
+violations. The host clock must stay within 1.990 to 2.055 MHz for every valid word to
+be received (section 4.4 of the datasheet). The design review's findings and the tests
 that cover them are in `doc/design_review.rst`, and each design failure met on the way
 has a note in `doc/notes/`.

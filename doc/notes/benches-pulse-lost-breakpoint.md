@@ -7,3 +7,5 @@ At 71.0 us in offset sample 14, ngspice-45's PULSE source computed (t - TD)/PER 
 fw_bias was a bystander. The npn13G2 in the message is a stale pointer: the nine HBTs only limit their junctions during the divergence, and the NaN test names nothing. The earlier notes that blame the npn13G2 model, self-heating or the clock inverter's speed describe changes that moved the stop without removing it.
 
 The host clock (fw_host_clock in the benches' fixture) is now a repeating PWL whose repeat point lies in the middle of the low phase, and every corner of a PWL is a breakpoint. The stop of the fault copy at slow had every breakpoint: a 186 ps trapezoidal step 1.8 ns after the rise landed in the SR latch's decision, and Newton swung between the two latch states before it diverged. With the PWL clock and the trapezoidal method, offset sample 8 at fast and the fault copy at tt still stopped in a latch decision just after an edge, and both ran to the end with gear. The clocked benches (offset, startup, rx20, rx300, rxsearch) therefore run with method=gear and reltol=1e-4, as det and psr already did. Gear changes the integration method and loosens no tolerance.
+
+The first run with the PWL clock and gear stopped in offset sample 1 at tt, 0.6 ns into a rising edge at 15.5 us. The steps after the edge's breakpoint had grown to 200 and 400 ps, and the next one of about 800 ps spanned the switching of the kit's clock buffer, whose input crosses half the supply 1 ns into the edge. The same copy ran to the end with the trapezoidal method and with backward Euler, which takes 3.7 times the points. Each edge of the clock now has a corner at half the supply as well, so the solver restarts with a short step where the buffers switch, and all 40 samples at tt then ran to the end. One stop of the NaN retry is left in the sweeps (offset sample 15 at slow, in a slow latch decision on the fine ramp), and the Frowake verification record, section 7, gives its trace.
