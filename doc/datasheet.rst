@@ -132,15 +132,14 @@ Passives and bipolars follow the transistors at slow and fast.
      - bcs
 
 Each row of the specification is given in the table below with its limit and its
-figure at each corner. The figures come from run G, ``signoff run
-signoff/frowake.toml`` on commit 35a31ea. In that run fw_det, fw_bb, fw_cmp and the
-standard cells are schematics with estimated wire loads and fw_bias is extracted from
-its layout. The bias rows are labelled extracted and the other transistor rows
-schematic. The model rows come from the model bench, whose block runs simulate the
-same netlists at each corner. The logic rows run the RTL in Icarus around the model's
-decision streams, and the flow rows time and check the routed logic with its extracted
-parasitics. A dash marks a corner at which the row is not judged, and a stretch or
-reported row gates nothing.
+figure at each corner. The figures come from run L, ``.ci/run`` in a fresh clone of
+commit 848ca4c. In that run fw_bias, fw_bb and fw_cmp are simulated from their
+extracted layouts, and fw_det and the standard cells are schematics. The transistor
+rows are labelled extracted in that sense. The model rows come from the model bench,
+whose block runs simulate the same netlists at each corner. The logic rows run the RTL
+in Icarus around the model's decision streams, and the flow rows time and check the
+routed logic with its extracted parasitics. A dash marks a corner at which the row is
+not judged, and a stretch or reported row gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -158,157 +157,156 @@ reported row gates nothing.
      - 0
      - \-
      - \-
-     - schematic
-     - G
+     - extracted
+     - L
    * - Bit errors, 8-bit pattern at 20 mV peak
      - 0
      - 0
      - 0
      - 0
-     - schematic
-     - G
+     - extracted
+     - L
    * - Bit errors, 8-bit pattern at 300 mV peak
      - 0
      - 0
      - 0
      - 0
-     - schematic
-     - G
+     - extracted
+     - L
    * - Bias output shift, 50 mV peak supply ripple at 1 MHz, 100 MHz and 1 GHz,
        worst (%)
      - -2 to 2
-     - 0.080
-     - -0.101
+     - 0.087
+     - 0.110
      - -0.051
      - extracted
-     - G
+     - L
    * - Bias input branch shift, 50 mV peak ripple, worst (%), reported
      - none
      - 0.009
      - 0.010
-     - -0.064
+     - -0.062
      - extracted
-     - G
+     - L
    * - Bias output shift, 100 mV peak ripple, worst (%), stretch
      - -2 to 2
-     - 0.307
-     - 0.826
-     - 0.204
+     - 0.328
+     - 0.850
+     - 0.217
      - extracted
-     - G
+     - L
    * - Supply sensitivity, largest \|S\| over 1.08 to 1.32 V
      - 0.3
      - 0.095
      - 0.107
      - 0.081
      - extracted
-     - G
+     - L
    * - Supply sensitivity, largest \|S\|, worst of 40 mismatch samples
      - 0.3
-     - 0.123
-     - 0.137
-     - 0.104
+     - 0.113
+     - 0.126
+     - 0.096
      - extracted
-     - G
+     - L
    * - Offset after calibration at the detector output, magnitude, worst of 40
        samples (mV)
      - 0.5
-     - 0.30 (39 samples)
+     - 0.20
      - \-
      - \-
-     - schematic
-     - G
-   * - Offset before calibration, sigma of 40 samples (mV), reported
+     - extracted
+     - L
+   * - Offset before calibration, sigma of 40 samples (mV, resolved to 0.21 mV),
+       reported
      - none
-     - 0.79 (39 samples)
+     - 0.90
      - \-
      - \-
-     - schematic
-     - G
+     - extracted
+     - L
    * - Bias within 1% of its final value, from the supply rise (us)
      - 100
      - 11
      - 11
      - 11
-     - schematic
-     - G
+     - extracted
+     - L
    * - Calibration finished, from the supply rise (us)
      - 100
      - 78
      - 78
      - 78
-     - schematic
-     - G
+     - extracted
+     - L
    * - Supply current while listening, transistors only (uA)
      - 30
      - 13.5
      - \-
      - \-
-     - schematic
-     - G
+     - extracted
+     - L
    * - Word miss rate over 1e5 words at 20 mV peak, residual offset of 0.5 mV of either sign, noise estimated
      - 1e-3
      - 0
      - 0
      - 0
      - model
-     - G
+     - L
    * - Model against transistors, baseband output at 20 mV peak, worst point (% of swing)
      - 10
-     - 5.3
-     - 5.6
-     - 5.1
+     - 4.3
+     - 4.8
+     - 3.4
      - model
-     - G
+     - L
    * - Model against transistors, baseband output at 300 mV peak, worst point (% of swing)
      - 10
      - 4.2
-     - 3.8
-     - 5.0
+     - 3.9
+     - 4.5
      - model
-     - G
+     - L
    * - Logic, failed checks of the self-checking bench
      - 0
      - 0
      - \-
      - \-
      - model
-     - G
+     - L
    * - Logic, outputs unknown after reset
      - 0
      - 0
      - \-
      - \-
      - model
-     - G
+     - L
    * - Logic, routing, antenna and DRC violations after the OpenROAD flow
      - 0
      - 0
      - \-
      - \-
      - extracted
-     - G
+     - L
    * - Logic, worst setup and hold slack at the slow Liberty corner, 5% derate (ns)
      - at least 0
      - 0.291
      - \-
      - \-
      - extracted
-     - G
+     - L
    * - Logic, worst setup and hold slack at the fast Liberty corner, 5% derate (ns)
      - at least 0
      - 0.123
      - \-
      - \-
      - extracted
-     - G
+     - L
 
-Of the 40 offset samples at tt, sample 14 stopped with "timestep too small" at a clock
-edge (71.0 us), so the two offset rows hold the 39 that finished and the offset row
-stays open (section 7). The 39 lie at -0.30 to +0.24 mV with trim codes 30 to 40, and
-the slicing threshold at the detector output is 1.72 to 2.10 mV. The offset rows are
-judged at tt alone. The offset at slow and fast over 40 samples each is given in the
-Frowake verification record, section 5.
+All 40 offset samples at tt ran to the end, at -0.20 to +0.20 mV with trim codes 28 to
+37, and the slicing threshold at the detector output is 1.75 to 2.25 mV. The offset
+rows are judged at tt alone. The offset at slow and fast over 40 samples each is given
+in the Frowake verification record, section 5.
 
 The listening current holds the transistors alone, because the logic is simulated as
 events and draws no supply current. The flow's power report gives the logic 4.69 uW at
@@ -320,7 +318,8 @@ corners. The flow's KLayout check also reports 13 global density and coverage it
 which judge a whole chip with its fill and are left out of the violations (section 7).
 
 The decode runs hold the carrier at Qd's base within 5% of its nominal amplitude. The
-amplitudes measured in run G are listed in the following table.
+amplitudes measured in run L are listed in the following table (schematic, since they
+measure fw_det).
 
 .. list-table::
    :header-rows: 1
@@ -333,14 +332,14 @@ amplitudes measured in run G are listed in the following table.
      - fast
    * - 20 mV run
      - 19 to 21
-     - 19.99
-     - 20.00
-     - 19.96
+     - 19.93
+     - 19.93
+     - 19.89
    * - 300 mV run
      - 285 to 315
-     - 298.6
-     - 298.9
-     - 296.6
+     - 297.7
+     - 297.9
+     - 295.6
 
 4. Operation
 ------------
@@ -446,12 +445,12 @@ release of rst_n.
 ------------------------
 
 The curves are drawn by ``frowake.plots`` (``make plots``) from the run folders of run
-G and from the miss-rate sweep X6 (``make missrate``, recorded in the Frowake
+L and from the miss-rate sweep X6 (``make missrate``, recorded in the Frowake
 verification record, section 8). The pictures in doc/plots are its output.
 
 .. figure:: plots/decode_20mv_tt.png
 
-   Decode of the pattern 10110010 at 20 mV peak (schematic, tt, run G). The detector
+   Decode of the pattern 10110010 at 20 mV peak (extracted, tt, run L). The detector
    output, the baseband output, the comparator's decisions at each clock edge, and
    rx_strobe with rx_bit are shown over the eight bits.
 
@@ -459,12 +458,12 @@ verification record, section 8). The pictures in doc/plots are its output.
 
    Detector output against the carrier at Qd's base at each corner, from the model
    bench's detector block runs and from the model's conversion fitted to them
-   (schematic and model, run G).
+   (schematic and model, run L).
 
 .. figure:: plots/agreement_tt.png
 
    Baseband output for a burst of half a bit at 20 and 300 mV peak, transistors
-   against the model (schematic and model, tt, run G).
+   against the model (extracted and model, tt, run L).
 
 .. figure:: plots/missrate.png
 
@@ -476,18 +475,18 @@ verification record, section 8). The pictures in doc/plots are its output.
 .. figure:: plots/offset_tt.png
 
    Offset at the detector output before and after calibration over 40 mismatch samples
-   (schematic, tt, run G). Sample 14 stopped with "timestep too small" at 71.0 us and
-   is marked at zero.
+   (extracted, tt, run L). The offset before calibration is resolved to the coarse
+   ramp's 0.21 mV a decision, and the offset after it to the fine ramps' 0.1 mV.
 
 .. figure:: plots/sensitivity.png
 
    Largest \|S\| of the three bias outputs against supply at each corner, with the 40
-   mismatch samples of each corner in light lines (extracted, run G).
+   mismatch samples of each corner in light lines (extracted, run L).
 
 .. figure:: plots/supply_injection.png
 
    Shift of the worst bias output against the frequency of a 50 mV and a 100 mV peak
-   supply ripple at each corner (extracted, run G).
+   supply ripple at each corner (extracted, run L).
 
 5.1 Receiver model
 ~~~~~~~~~~~~~~~~~~
@@ -503,7 +502,8 @@ decides the sign at each clock with Gaussian noise added, whose estimate is desc
 below. The logic's bit recovery is repeated with the RTL's rules, and the logic bench
 checks the RTL against it on the same decision streams.
 
-The parameters at each corner are given in the following table (model, run G).
+The parameters at each corner are given in the following table (model, run L, whose
+block runs simulate fw_bias, fw_bb and fw_cmp from their layouts).
 
 .. list-table::
    :header-rows: 1
@@ -514,33 +514,49 @@ The parameters at each corner are given in the following table (model, run G).
      - slow
      - fast
    * - Detector ideality n and carrier efficiency
-     - 1.038, 0.987
-     - 1.038, 0.986
-     - 1.049, 0.991
+     - 1.033, 0.986
+     - 1.032, 0.986
+     - 1.047, 0.990
    * - Detector output at 20 mV peak (mV)
-     - 3.51
-     - 3.96
-     - 3.08
+     - 3.52
+     - 3.98
+     - 3.09
    * - Detector sink current (uA)
      - 1.01
-     - 0.82
+     - 0.81
      - 1.22
    * - Ce, Cf (pF) and Rf (kOhm)
      - 0.51, 1.02, 70.0
      - 0.56, 1.12, 76.6
      - 0.46, 0.92, 63.5
    * - Baseband gain and pole (MHz)
-     - 8.39, 1.07
-     - 8.41, 0.88
-     - 7.97, 1.33
+     - 8.39, 0.97
+     - 8.41, 0.82
+     - 7.98, 1.05
    * - Trim code, residual offset (mV) and threshold (mV) of the calibrated baseband
      - 34, 0.21, 1.89
      - 34, 0.22, 2.00
      - 34, 0.20, 1.80
+   * - Comparator integration window T (ns)
+     - 0.173
+     - 0.286
+     - 0.127
+   * - Comparator input noise density at 100 MHz, estimate (nV/rtHz)
+     - 12.7
+     - 13.2
+     - 12.7
+   * - Comparator input noise over T, estimate (mV rms)
+     - 0.63
+     - 0.52
+     - 0.72
    * - Noise at the detector output, estimate (uV rms)
-     - 95
-     - 89
      - 104
+     - 90
+     - 119
+   * - Word miss rate over 1e5 words at 20 mV peak, noise estimated
+     - 0
+     - 0
+     - 0
 
 The noise is an estimate, because ngspice's devices are silent in transient and it has
 no periodic noise analysis. The share of detector and baseband is their output noise
@@ -557,50 +573,20 @@ also hold the delay of the comparator's own clock inverter, in which nothing is
 integrated, and the estimate would fall by about 40%. Flicker noise is integrated from
 100 Hz like the rest, so it counts as fresh at every decision, although over a word it
 acts more like a slow offset. The part below 1 MHz, mostly flicker noise, is 0.07 to
-0.10 mV of the comparator's figure. The noise row of the table above is run G's, made
-with 0.5 mV rms assumed for the comparator in place of this block run.
+0.10 mV of the comparator's figure.
 
-The comparator's noise and its effect are given in the following table (model,
-``signoff sim signoff/frowake.toml model --corner tt``, and the same at slow and fast,
-on commit 6eac039, repeated with equal figures by run X7 on commit c2b19e1).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 52 16 16 16
-
-   * - Parameter
-     - tt
-     - slow
-     - fast
-   * - Comparator integration window T (ns)
-     - 0.159
-     - 0.269
-     - 0.114
-   * - Comparator input noise density at 100 MHz, estimate (nV/rtHz)
-     - 12.8
-     - 13.3
-     - 12.8
-   * - Comparator input noise over T, estimate (mV rms)
-     - 0.64
-     - 0.53
-     - 0.73
-   * - Noise at the detector output, estimate (uV rms)
-     - 106
-     - 92
-     - 124
-   * - Word miss rate over 1e5 words at 20 mV peak, noise estimated
-     - 0
-     - 0
-     - 0
+Run X7 (commit c2b19e1) made the same estimate with the comparator as a schematic and
+gave T of 0.159, 0.269 and 0.114 ns and 0.64, 0.53 and 0.73 mV rms. The 0.5 mV rms that
+the model assumed before was up to 30% low.
 
 The miss rate is run with the residual at 0.5 mV, the offset row's limit, of either
-sign, and the worse of the two is given. At 20 mV the fast corner leaves 0.78 mV
-(3.08 mV of signal less 1.80 mV of threshold and 0.50 mV of offset), or 6.3 times the
+sign, and the worse of the two is given. At 20 mV the fast corner leaves 0.79 mV
+(3.09 mV of signal less 1.80 mV of threshold and 0.50 mV of offset), or 6.6 times the
 noise estimate, between the signal and the slicing point, so no word of 1e5 is missed
-at any corner. The sweep X6 puts the
-1e-3 point between 18 and 19 mV at the fast corner. A word may hold no more than eight
-zeros in a row after the preamble's last 1, because the recovery goes idle after eight
-strobed zeros.
+at any corner. The sweep X6, made with the earlier noise estimate, puts the 1e-3 point
+between 18 and 19 mV at the fast corner. A word may hold no more than eight zeros in a
+row after the preamble's last 1, because the recovery goes idle after eight strobed
+zeros.
 
 6. Layout
 ---------

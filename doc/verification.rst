@@ -153,8 +153,8 @@ results are listed in the following table (fw_bias, fw_bb and fw_cmp extracted).
      -
      -
      -
-     - @RX_SS_BCS@
-     - @RX_FF_WCS@
+     - 0, 0
+     - 0, 0
 
 Every block kept working at every crossing. The detector's discharge after a 300 mV
 burst takes 1.15 us at slow and up to 1.04 us at ss_low_hot, against the 1.0 us that
@@ -337,10 +337,10 @@ the extracted fw_bias.
      - 3
      - 0
      -
-   * - X10: crossings, det, sens, startup, offset and rx
-     - @X10_FINISHED@
-     - @X10_STOPPED@
-     - @X10_STOP@
+   * - X10: crossings, startup (15 runs), offset (10) and rx (4)
+     - 29
+     - 0
+     -
    * - Run K (CI): rx20, rx300, startup and psr at tt, slow and fast, offset at tt
        (40 samples), the model's clocked comparator run at each corner, and the faults
        at every corner

@@ -448,7 +448,7 @@ def draw_decode(data, path, source):
     for axis in (detector, baseband, logic):
         for edge in edges:
             axis.axvline(edge, color="grey", linewidth=0.4, linestyle=":")
-    chart.suptitle(f"Decode at 20 mV peak ({data['carrier_mv']:.2f} mV at Qd's base), schematic, {data['corner']}\n"
+    chart.suptitle(f"Decode at 20 mV peak ({data['carrier_mv']:.2f} mV at Qd's base), slicer extracted, {data['corner']}\n"
                      f"sent {' '.join(data['sent'])}, decoded {' '.join(data['decoded'])}, "
                      f"{data['bit_errors']} bit errors", fontsize=FONT_PT + 1)
     save(chart, path, source)
@@ -473,7 +473,7 @@ def draw_offset(data, path, source):
     axis.set_ylabel("Offset at the detector output (mV)", fontsize=FONT_PT)
     axis.legend(fontsize=FONT_PT, loc="upper center", ncol=3)
     count = len(data["samples"]) + len(data["missing"])
-    axis.set_title(f"Offset of baseband and comparator, {count} samples, schematic, {data['corner']}\n"
+    axis.set_title(f"Offset of baseband and comparator, {count} samples, extracted, {data['corner']}\n"
                    f"limit +/-{OFFSET_LIMIT_MV:g} mV after trim", fontsize=FONT_PT + 1)
     save(chart, path, source)
 
@@ -537,13 +537,13 @@ def draw_agreement(model, path, source):
     chart, axes = new_figure(1, 2)
     for axis, amplitude in zip(axes[0], ("20mv", "300mv")):
         trace = model["agreement"][amplitude]
-        axis.plot(trace["time_us"], trace["transistor_mv"], color="black", linewidth=1, label="schematic")
+        axis.plot(trace["time_us"], trace["transistor_mv"], color="black", linewidth=1, label="transistors, extracted")
         axis.plot(trace["time_us"], trace["model_mv"], "--", color="tab:red", linewidth=1, label="model")
         axis.set_xlabel("Time (us)", fontsize=FONT_PT)
         axis.set_title(f"{amplitude[:-2]} mV peak, worst {trace['worst_pct']:.1f}%", fontsize=FONT_PT)
         axis.legend(fontsize=FONT_PT)
     axes[0, 0].set_ylabel("out_p - out_n (mV)", fontsize=FONT_PT)
-    chart.suptitle(f"Baseband output, model against schematic, {model['corner']}", fontsize=FONT_PT + 1)
+    chart.suptitle(f"Baseband output, model against extracted transistors, {model['corner']}", fontsize=FONT_PT + 1)
     save(chart, path, source)
 
 

@@ -39,63 +39,63 @@ offset search is not trimmed out as offset.
 
 ## 2. Results
 
-The figures below come from run G, `signoff run signoff/frowake.toml` on commit
-35a31ea. fw_det, fw_bb, fw_cmp and the kit's standard cells are schematics with
-estimated wire loads, and fw_bias is extracted from its layout. The bias rows are
-labelled extracted, the other transistor rows schematic, and the model's rows model.
-The logic rows run the RTL in Icarus around the model's decision streams, and the flow
-rows check the routed logic with its extracted parasitics. Corners are tt (1.20 V,
-27 C), slow (ss, 1.08 V, -10 C) and fast (ff, 1.32 V, 70 C). Limits are the
-specification's, and rows marked stretch gate nothing. The datasheet,
-doc/datasheet.rst, gives the same rows with the main curves.
+The figures below come from run L, `.ci/run` in a fresh clone of commit 848ca4c with an
+empty HOME. fw_bias, fw_bb and fw_cmp are simulated from their extracted layouts, and
+fw_det and the kit's standard cells are schematics. Rows of the receiver are labelled
+extracted in that sense, the rows of the carrier at Qd's base, which measure fw_det,
+schematic, and the model's rows model. The logic rows run the RTL in Icarus around the
+model's decision streams, and the flow rows check the routed logic with its extracted
+parasitics. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -10 C) and fast (ff,
+1.32 V, 70 C). Limits are the specification's, and rows marked stretch gate nothing.
+The datasheet, doc/datasheet.rst, gives the same rows with the main curves.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Bit errors, 20 mV pattern (schematic, run G) | 0 | 0 | 0 | 0 |
-| Bit errors, 300 mV pattern (schematic, run G) | 0 | 0 | 0 | 0 |
-| Carrier at Qd's base, 20 mV run (mV, schematic, run G) | 19 to 21 | 19.99 | 20.00 | 19.96 |
-| Carrier at Qd's base, 300 mV run (mV, schematic, run G) | 285 to 315 | 298.6 | 298.9 | 296.6 |
-| Bias output shift, 50 mV at 1 MHz, 100 MHz, 1 GHz, worst (%, extracted, run G) | -2 to 2 | 0.080 | -0.101 | -0.051 |
-| Bias output shift, 100 mV, worst (%, extracted, run G), stretch | -2 to 2 | 0.307 | 0.826 | 0.204 |
-| Bias input branch shift, 50 mV, worst (%, extracted, run G), reported | none | 0.009 | 0.010 | -0.064 |
-| Supply sensitivity, largest S over 1.08 to 1.32 V (extracted, run G) | 0.3 | 0.095 | 0.107 | 0.081 |
-| Supply sensitivity, worst of 40 mismatch samples (extracted, run G) | 0.3 | 0.123 | 0.137 | 0.104 |
-| Offset after calibration, worst of 39 samples (mV, schematic, run G), see below | 0.5 | 0.30 | | |
-| Offset before calibration, sigma of 39 samples (mV, schematic, run G), reported | none | 0.79 | | |
-| Slicing threshold at the detector output, 39 samples (mV, schematic, run G) | | 1.72 to 2.10 | | |
-| Bias settled within 1% (us, schematic, run G) | 100 | 11 | 11 | 11 |
-| Calibration finished (us, schematic, run G) | 100 | 78 | 78 | 78 |
-| Supply current while listening, transistors only (uA, schematic, run G) | 30 | 13.5 | | |
-| Word miss rate, 1e5 words at 20 mV, noise estimated (model, run G) | 1e-3 | 0 | 0 | 0 |
-| Model against transistors, baseband at 20 mV (%, model, run G) | 10 | 5.3 | 5.6 | 5.1 |
-| Model against transistors, baseband at 300 mV (%, model, run G) | 10 | 4.2 | 3.8 | 5.0 |
-| Logic bench, failed checks (model, run G) | 0 | 0 | | |
-| Logic, outputs unknown after reset (model, run G) | 0 | 0 | | |
-| Flow, routing, antenna and DRC violations (extracted, run G) | 0 | 0 | | |
-| Flow, worst slack at slow and at fast Liberty, 5% derate (ns, extracted, run G) | 0 | 0.291, 0.123 | | |
+| Bit errors, 20 mV pattern (extracted, run L) | 0 | 0 | 0 | 0 |
+| Bit errors, 300 mV pattern (extracted, run L) | 0 | 0 | 0 | 0 |
+| Carrier at Qd's base, 20 mV run (mV, schematic, run L) | 19 to 21 | 19.93 | 19.93 | 19.89 |
+| Carrier at Qd's base, 300 mV run (mV, schematic, run L) | 285 to 315 | 297.7 | 297.9 | 295.6 |
+| Bias output shift, 50 mV at 1 MHz, 100 MHz, 1 GHz, worst (%, extracted, run L) | -2 to 2 | 0.087 | 0.110 | -0.051 |
+| Bias output shift, 100 mV, worst (%, extracted, run L), stretch | -2 to 2 | 0.328 | 0.850 | 0.217 |
+| Bias input branch shift, 50 mV, worst (%, extracted, run L), reported | none | 0.009 | 0.010 | -0.062 |
+| Supply sensitivity, largest S over 1.08 to 1.32 V (extracted, run L) | 0.3 | 0.095 | 0.107 | 0.081 |
+| Supply sensitivity, worst of 40 mismatch samples (extracted, run L) | 0.3 | 0.113 | 0.126 | 0.096 |
+| Offset after calibration, worst of 40 samples (mV, extracted, run L) | 0.5 | 0.20 | | |
+| Offset before calibration, sigma of 40 samples (mV, extracted, run L), reported | none | 0.90 | | |
+| Slicing threshold at the detector output, 40 samples (mV, extracted, run L) | | 1.75 to 2.25 | | |
+| Bias settled within 1% (us, extracted, run L) | 100 | 11 | 11 | 11 |
+| Calibration finished (us, extracted, run L) | 100 | 78 | 78 | 78 |
+| Supply current while listening, transistors only (uA, extracted, run L) | 30 | 13.5 | | |
+| Word miss rate, 1e5 words at 20 mV, noise estimated (model, run L) | 1e-3 | 0 | 0 | 0 |
+| Model against transistors, baseband at 20 mV (%, model, run L) | 10 | 4.3 | 4.8 | 3.4 |
+| Model against transistors, baseband at 300 mV (%, model, run L) | 10 | 4.2 | 3.9 | 4.5 |
+| Logic bench, failed checks (model, run L) | 0 | 0 | | |
+| Logic, outputs unknown after reset (model, run L) | 0 | 0 | | |
+| Flow, routing, antenna and DRC violations (extracted, run L) | 0 | 0 | | |
+| Flow, worst slack at slow and at fast Liberty, 5% derate (ns, extracted, run L) | 0 | 0.291, 0.123 | | |
 
-Of the 40 offset samples at tt, sample 14 stopped with "timestep too small" at a clock
-edge (71.0 us), naming a Q2 unit of fw_bias, so the offset row has no figure for it and
-stays open in signoff/pending. The 39 that finished lie at -0.30 to +0.24 mV with trim
-codes 30 to 40. Section 7 of doc/verification.rst gives what was found and tried about
-these stops.
+All 40 offset samples at tt ran to the end, at -0.20 to +0.20 mV with trim codes 28 to
+37. The coarse ramp of the offset bench moves 0.21 mV between decisions, so the offset
+before calibration is resolved to 0.21 mV, and the fine ramps to 0.1 mV. The offset at
+slow and fast (sweep X8) lies within 0.30 mV over the 79 samples that finished, and
+sample 15 at slow stopped in a latch decision (section 8).
 
 The listening current is that of the transistors alone, because the logic runs as
 events and draws nothing from the supply. The flow's power report gives the logic 4.69
 uW at the slow Liberty corner and 6.95 uW at the fast one at 2 MHz, with default
 switching activity. This is an estimate. Taken as 5.3 uA, it brings the listening
 current to about 18.8 uA. The model's word miss rate holds the residual offset at the
-offset row's limit of 0.5 mV, with either sign, and its noise is the .noise estimate of
-detector and baseband with 0.5 mV rms assumed for the comparator. At the fast corner
-the rate falls through 1e-3 between 18 and 19 mV (run X6 of doc/verification.rst).
-The logic bench feeds the RTL 128 words of the model's decisions at 20 and 300 mV, at
-8 clock alignments and random onsets, besides its directed groups. With a 30% heavy MSB
-the search misses, which stays a listed case.
+offset row's limit of 0.5 mV, with either sign. Its noise is the .noise estimate of
+detector and baseband together with the comparator's, which a .noise run of fw_cmp
+integrated over its measured integration window gives as 0.63, 0.52 and 0.72 mV rms at
+tt, slow and fast. The logic bench feeds the RTL 128 words of the model's decisions at
+20 and 300 mV, at 8 clock alignments and random onsets, besides its directed groups.
+With a 30% heavy MSB the search misses, which stays a listed case.
 
 The offset and threshold rows at slow and fast, the corner crossings, the decode at 50,
 100 and 200 mV, the sweep of the data start over the clock phases, the run with a
-300 mV carrier through the offset search and the miss rate against amplitude are
-recorded in doc/verification.rst.
+300 mV carrier through the offset search, the miss rate against amplitude and the host
+clock's range are recorded in doc/verification.rst.
 
 ## 3. Ports
 
