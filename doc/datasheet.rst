@@ -626,7 +626,8 @@ labelled Metal3 ports.
    fw_cmp layout.
 
 The checks of the drawn blocks are given in the following table, from the
-configurations of run K and ``make rules``.
+configurations of run L and ``make rules`` (commit 21478a0, whose GDS equal this
+release's).
 
 .. list-table::
    :header-rows: 1
@@ -652,10 +653,10 @@ configurations of run K and ``make rules``.
      - 334, 0, 0.26 um
      - 633, 0, 0.26 um
      - 108, 0, 0.12 um
-   * - The block's own row at tt, slow and fast (extracted, run K)
-     - supply sensitivity @ROW_BIAS@ (limit 0.3)
-     - gain @ROW_BB@ (limits 6.5 to 11.2)
-     - decision time at 1 mV @ROW_CMP@ ns (limit 5)
+   * - The block's own row at tt, slow and fast (extracted, run L)
+     - supply sensitivity 0.095, 0.107, 0.081 (limit 0.3)
+     - gain 8.62, 10.62, 6.90 (limits 6.5 to 11.2)
+     - decision time at 1 mV 1.73, 3.23, 1.25 ns (limit 5)
 
 7. Open items
 -------------

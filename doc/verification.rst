@@ -341,12 +341,14 @@ the extracted fw_bias.
      - 29
      - 0
      -
-   * - Run K (CI): rx20, rx300, startup and psr at tt, slow and fast, offset at tt
-       (40 samples), the model's clocked comparator run at each corner, and the faults
-       at every corner
-     - @K_FINISHED@
-     - @K_STOPPED@
-     - @K_STOP@
+   * - Runs K and L (CI, commits 90e50ad and 848ca4c), each: rx20, rx300 and startup
+       at tt, slow and fast, offset at tt (40 samples), the model's clocked comparator
+       run at each corner in the bench and in its fault copy, and the startup runs of
+       the two bias faults at every corner
+     - 59
+     - 2
+     - dac_sink_diode at slow at 83.5042 us, reference_gate_open at slow at
+       43.0042 us
 
 The stop of A1 came 0.6 ns into a rising edge. The last accepted steps after the
 edge's breakpoint were 200 and 400 ps, and the next step of about 800 ps spanned the
@@ -363,6 +365,19 @@ Nothing in the bench or the circuit is at fault there, since a comparator that m
 balanced input must resolve slowly. The stop is the NaN retry of ngspice-45 and stays
 in signoff/pending as a 'tool:' row. Its run folder is
 build/sweeps/offset-corners/spec/offset/slow_sample_15.
+
+The two stops of runs K and L are the same, at the same times in both runs, in the
+startup runs at slow of the copies with the planted faults dac_sink_diode and
+reference_gate_open. In both copies the trim cannot move the comparator's input (the
+DAC or the whole bias is dead), so in these nominal runs the comparator sees a
+balanced input at every clock. Copies of the run folders, run by hand with every node
+saved, stopped at the same points: 4.2 ns after a rising edge, with set and rst still
+near the middle (0.52 and 0.56 V in dac_sink_diode, 0.52 and 0.57 V in
+reference_gate_open), the baseband outputs within 0.1 mV of each other, and steps that
+had grown to 118 and 237 ps, and 159 and 317 ps. Both copies fail startup_bias at tt
+and fast, so the fault check sees no catch only at slow, and both items stay in
+signoff/pending as 'tool:' rows. Every clocked run of the fault-free receiver in runs K
+and L, X9 and X10 ran to the end.
 
 8. Word miss rate against amplitude
 -----------------------------------

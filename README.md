@@ -169,31 +169,32 @@ project's own measure of LU.b and the wide-metal spacing rules on the drawn bloc
 
 Finding R2 of the design review asked for the CPU time of the longest runs. `.ci/run`
 adds up ngspice's own analysis time (rusage) for every run of every bench and prints it
-with CI's wall time. The following table gives those figures from run H, `.ci/run` in
-a fresh clone of commit 755dd8f with an empty HOME on an otherwise idle machine of 8
-cores (one thread per ngspice run, faults included). Its rows and figures equal run
-G's. The model's runs are its block runs, 15 at each corner, in the bench and in the
-copy with the planted threshold fault.
+with CI's wall time. The following table gives those figures from run L, `.ci/run` in
+a fresh clone of commit 848ca4c with an empty HOME on an otherwise idle machine of 8
+cores (one thread per ngspice run, faults included). The model's runs are its block
+runs, 16 at each corner, in the bench and in the copy with the planted threshold fault.
 
 | Bench | Runs | CPU-minutes, all runs | Longest run (s) | Points of the longest run |
 |---|---|---|---|---|
-| rx20 | 3 | 26.8 | 550 | 141,006 |
-| rx300 | 3 | 28.2 | 573 | 141,533 |
-| offset | 40 | 66.7 | 122 | 22,441 |
-| psr | 18 | 23.1 | 214 | 114,013 |
-| startup (3 clean, 3 with the planted fault) | 6 | 10.2 | 109 | 20,912 |
-| model (3 clean, 3 with the planted fault) | 90 | 11.0 | 42 | 19,665 |
-| sens (both configurations) | 126 | 0.5 | 0.5 | 25 |
-| Total | 286 | 166.4 | | |
+| rx20 | 3 | 30.1 | 607 | 203,576 |
+| rx300 | 3 | 31.7 | 641 | 203,379 |
+| offset | 40 | 53.5 | 89 | 25,981 |
+| psr | 18 | 12.9 | 123 | 114,008 |
+| startup (3 clean, 6 with the planted faults) | 9 | 12.4 | 97 | 27,505 |
+| model (3 clean, 3 with the planted fault) | 96 | 7.6 | 24 | 19,712 |
+| sens (frowake.toml and fw_bias.toml) | 126 | 0.3 | 0.3 | 25 |
+| bb_gain and cmp_decide (fw_bb.toml and fw_cmp.toml) | 6 | 0.1 | 1.8 | 4,253 |
+| Total | 301 | 148.5 | | |
 
-Run H took 1527 s, against CI's budget of 30 minutes on 8 cores and 200 CPU-minutes,
-of which the spec checks of frowake.toml took 1236 s and its faults 260 s. The model
-bench runs late among the spec checks, so its Python (the word miss rate over 2e5 words
-at each corner) is spread over three processes since. On a 2-core machine 166
-CPU-minutes come to about 83 minutes of simulation, within CI's limit of 2 hours. The
-CPU count grows with the machine's load (run G, which shared a core with the miss-rate
-sweep, printed 180.9 CPU-minutes), so the figures of an idle run are the ones to hold
-against the budget.
+Run L took 1340 s, against CI's budget of 30 minutes on 8 cores and 200 CPU-minutes,
+of which the spec checks of frowake.toml took 1096 s and its faults 186 s. Gear
+integration and the clock's corner at half the supply take about 40% more points than
+the trapezoidal runs of the earlier release, and the extracted netlists simulate
+parallel fingers as one device each, which more than pays for that. On a 2-core
+machine 149 CPU-minutes come to about 75 minutes of simulation, within CI's limit of 2
+hours. The CPU count grows with the machine's load (run K, the same benches on commit
+90e50ad while a sweep shared two cores, printed 186.5 CPU-minutes), so the figures of
+an idle run are the ones to hold against the budget.
 
 ## 7. Layout
 
@@ -235,7 +236,7 @@ ports labelled on Metal3 in the top cell.
 
 The pictures are drawn from the built GDS by `frowake.layout_png` (`make
 layout-picture`). The checks of the drawn blocks are given in the following table, from
-the configurations of run K and `make rules` on commit @RULES_COMMIT@.
+the configurations of run L and `make rules` on commit 21478a0, whose GDS equal this release's.
 
 | Check | fw_bias | fw_bb | fw_cmp |
 |---|---|---|---|
@@ -243,7 +244,7 @@ the configurations of run K and `make rules` on commit @RULES_COMMIT@.
 | LVS, Magic and Netgen | match | match | match |
 | LU.b, own script: N+ areas, ties, worst distance to a tie (limit 20 um) | 15, 10, 3.10 um | 0, 2, no N+ outside a well | 9, 1, 3.60 um |
 | Wide-metal spacing, own script: wide lines, violations, worst margin | 334, 0, 0.26 um | 633, 0, 0.26 um | 108, 0, 0.12 um |
-| The block's own row at tt, slow, fast (extracted, run K) | supply sensitivity @ROW_BIAS@ (limit 0.3) | differential gain @ROW_BB@ (limits 6.5 to 11.2) | decision time at 1 mV @ROW_CMP@ ns (limit 5) |
+| The block's own row at tt, slow, fast (extracted, run L) | supply sensitivity 0.095, 0.107, 0.081 (limit 0.3) | differential gain 8.62, 10.62, 6.90 (limits 6.5 to 11.2) | decision time at 1 mV 1.73, 3.23, 1.25 ns (limit 5) |
 | Planted layout fault | gate_bar_short, caught by LVS | | |
 
 The gain row holds the baseband's tail at a fixed 4 uA, so it spreads with temperature
@@ -261,9 +262,9 @@ mismatch scales with the total gate area, so one draw for the merged device has 
 spread of the mean of its fingers. The sign-off configurations simulate that netlist,
 which keeps 595.7 fF of the 600.1 fF that Magic extracts from fw_bias, 1503.7 of
 1517.7 fF from fw_bb and all 41.7 fF from fw_cmp. The notes on the extracted netlist
-and on the parallel fingers in doc/notes/ give the reasons. The run folders of run K
+and on the parallel fingers in doc/notes/ give the reasons. The run folders of run L
 hold the blocks in this form. For example, `spec/offset/tt_sample_1/cells.spice` of the
-offset bench holds fw_bias, fw_bb and fw_cmp as written by `frowake.pex` (@CELLS_NOTE@),
+offset bench holds fw_bias, fw_bb and fw_cmp as written by `frowake.pex` (9 MOS devices, 27 rppd segments and 191 folded capacitors in fw_bias, 27 MOS devices, 18 rppd segments and 260 capacitors in fw_bb, and 25 MOS devices and 81 capacitors in fw_cmp),
 so the offset, decode and model rows are figures of the extracted slicer and bias.
 
 ## 8. Open items
