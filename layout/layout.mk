@@ -19,8 +19,9 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # Magic leaves each resistor body as a net that only capacitors reach, which
-# the simulator sees as a floating node, and drops the schematic's selft=0 on
-# the npn13G2. The bodies go to their ends and selft=0 is put back.
+# the simulator sees as a floating node, drops the schematic's selft=0 on the
+# npn13G2 and gives every drawn finger an instance of its own. The bodies go to
+# their ends, selft=0 is put back, and parallel fingers become one device.
 $(LAYOUT_BUILD)/%.pex.spice: $(LAYOUT_BUILD)/%.gds frowake/pex.py cells/%.spice
 	signoff extract layout/extract.toml $*
 	python3 -m frowake.pex build/extracted/$*.spice cells/$*.spice $@
