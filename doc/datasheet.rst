@@ -78,7 +78,8 @@ core_* nets join fw_afe to frowake_ctrl on chip and are not pins of the part.
    * - thr
      - input
      - CMOS
-     - High applies the 2 mV slicing threshold after calibration
+     - High applies the 2 mV slicing threshold after calibration. thr or duty
+       must be high to receive (section 4.3)
    * - duty
      - input
      - CMOS
@@ -394,9 +395,11 @@ measure fw_det).
 ~~~~~~~~~~~~
 
 The host applies the supply, sinks 1 uA from iref, runs clk and releases rst_n once the
-supply is up. The bias needs no start-up circuit, because every current is mirrored
-from the host's reference. In the testbenches the supply rises over 10 us from t = 0
-and rst_n is released at 12.25 us.
+supply is up. rst_n must be released within 34 us of the start of the supply rise,
+because cal_done follows the release by 132 cycles (66 us at 2 MHz) and the calibration
+must finish within 100 us of the supply rise. The bias needs no start-up circuit,
+because every current is mirrored from the host's reference. In the testbenches the
+supply rises over 10 us from t = 0 and rst_n is released at 12.25 us.
 
 4.2 Calibration
 ~~~~~~~~~~~~~~~
@@ -413,7 +416,11 @@ once per reset, so a new trim needs a new reset.
 ~~~~~~~~~~~~~
 
 The comparator evaluates on every rising edge of clk, so a bit of 4 us is sampled eight
-times. With thr high the part slices 2 mV above the trimmed zero at the detector output.
+times. thr or duty must be high to receive. With thr high the part slices 2 mV above the
+trimmed zero at the detector output. With both low the comparator slices at the trimmed
+zero, where the residual offset and the noise decide the decisions without a carrier,
+and the receiver loses every bit.
+
 Bits are timed from 0-to-1 changes of rx_data only, because a strong 1 is stretched by
 the detector's discharge while the onset of a carrier is seen within 0.6 us at every
 amplitude. A change counts once two successive decisions read 1 after at least two that

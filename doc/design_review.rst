@@ -219,3 +219,10 @@ of the README.
        0000000000000000 (run N) and duty_full's 0000000000000001 at slow and
        fast (make duty, run X12). The host clock range found again over every
        word (make clock-range, run X11).
+   * - U1
+     - With thr and duty low every bit is lost. Releasing rst_n after 34 us
+       misses the calibration row.
+     - moderate
+     - Both stated as conditions of use.
+     - rx20 at tt, thr low, outside CI (schematic, bias and slicer
+       extracted): no strobe.

@@ -132,7 +132,7 @@ The ports of `fw_afe` with the logic attached are listed in the following table.
 | iref | input | about 0.5 V below vdd | the host draws 1 uA out of this pin |
 | clk | input | CMOS | 2 MHz host clock, the comparator evaluates while it is high |
 | rst_n | input | CMOS | active-low reset, its release starts the calibration |
-| thr | input | CMOS | 1 applies the 2 mV slicing step after calibration |
+| thr | input | CMOS | 1 applies the 2 mV slicing step after calibration, and thr or duty must be 1 to receive |
 | duty | input | CMOS | 1 selects duty-cycled listening after calibration and applies the step |
 | rx_data | output | CMOS | comparator decision, one per clock |
 | rx_bit, rx_strobe | output | CMOS | recovered bit, and a one-clock strobe at mid-bit |
@@ -144,12 +144,17 @@ The ports of `fw_afe` with the logic attached are listed in the following table.
 The host applies the supply, draws 1 uA from iref, runs clk and releases rst_n once the
 supply is up. The logic waits 64 cycles for the bias, searches the six trim bits with 4
 settling cycles and 7 votes each, and raises cal_done 132 cycles after the release
-(about 66 us at 2 MHz). rf_in is connected to the detector from then on. With thr high
-the receiver slices 2 mV above the trimmed zero at the detector output. Each bit is timed
-from a confirmed 0-to-1 change of rx_data, and rx_bit is valid while rx_strobe is high.
-The search runs once per reset, so a new offset trim needs a new reset. The recovery
-goes idle after 17 strobed zeros, so every 16-bit word after the preamble 1010 is
-received.
+(about 66 us at 2 MHz). rf_in is connected to the detector from then on. rst_n must
+therefore be released within 34 us of the start of the supply rise for the calibration
+to finish within 100 us of it.
+
+thr or duty must be high to receive. With thr high the receiver slices 2 mV above the
+trimmed zero at the detector output. With both low the comparator slices at the trimmed
+zero, where the residual offset and the noise decide the decisions without a carrier,
+and the receiver loses every bit. Each bit is timed from a confirmed 0-to-1 change of
+rx_data, and rx_bit is valid while rx_strobe is high. The search runs once per reset, so
+a new offset trim needs a new reset. The recovery goes idle after 17 strobed zeros, so
+every 16-bit word after the preamble 1010 is received.
 
 With duty high the receiver listens in windows. The logic counts a listen period of 256
 clocks (128 us) and powers the path for a window of its first 16 clocks. Outside the
