@@ -223,6 +223,6 @@ of the README.
      - With thr and duty low every bit is lost. Releasing rst_n after 34 us
        misses the calibration row.
      - moderate
-     - Both stated as conditions of use.
-     - rx20 at tt, thr low, outside CI (schematic, bias and slicer
+     - Stated as conditions of use.
+     - rx20 at tt with thr low on 50c491f (schematic, bias and slicer
        extracted): no strobe.

@@ -144,9 +144,9 @@ The ports of `fw_afe` with the logic attached are listed in the following table.
 The host applies the supply, draws 1 uA from iref, runs clk and releases rst_n once the
 supply is up. The logic waits 64 cycles for the bias, searches the six trim bits with 4
 settling cycles and 7 votes each, and raises cal_done 132 cycles after the release
-(about 66 us at 2 MHz). rf_in is connected to the detector from then on. rst_n must
-therefore be released within 34 us of the start of the supply rise for the calibration
-to finish within 100 us of it.
+(about 66 us at 2 MHz). rst_n must therefore be released within 34 us of the start of
+the supply rise for the calibration to finish within 100 us of it. rf_in is connected
+to the detector from then on.
 
 thr or duty must be high to receive. With thr high the receiver slices 2 mV above the
 trimmed zero at the detector output. With both low the comparator slices at the trimmed
